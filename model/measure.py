@@ -1,0 +1,249 @@
+#!/usr/bin/env python3
+"""Veepath's measurements: what the impulse and tone benches print, read off VOUT samples.
+
+VOUT is sampled once a clock, at the end of phase 2 (a set time before the next rising CLK edge),
+which is w(n) of the architecture. The same functions read the model's own records.
+
+Impulse (review findings R4 and the two-path case): the bench runs the whole circuit twice with one
+mismatch draw, with and without an input pulse that spans two rising CLK edges, so that both paths
+sample it. The difference d(n) of the two records removes drift and the fixed fs/4 line. Then:
+  - jointly, d(n) = A r^k cos(theta k + phi), k = n - n0: fc = theta fs / (2 pi);
+  - per path p (the samples of one parity, m = their own count from n0):
+      d_p(m) = rho_p^m (alpha_p cos(Om_p m) + beta_p sin(Om_p m)),  Om_p near 2 theta,
+    so that r_p = sqrt(rho_p) per clock, g_p = |alpha_p| / pulse (the path's gain read at its
+    first sample) and the path's peak gain at fs/4 is g_p / (1 - r_p^2).
+  pole_radius and peak_gain_db are the worse path's; fc_hz is the joint fit's.
+
+Tone: the DFT of the samples over a window of whole periods gives the output at the tone and at
+its image fs/2 - f; a run with VIN at VREF gives the fs/4 line, and is subtracted coherently.
+
+Every input is checked: a missing or short file, a line that is not two numbers, a sample time
+outside the record, or a fit that does not converge is an error (exit 2), never a figure.
+"""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+from scipy.optimize import least_squares
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---- records ----
+
+def read_record(path):
+    """A two-column text record (time, value) as ngspice's wrdata writes it; strictly parsed."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if len(words) < 2:
+            raise MeasureError(f"{path}:{number}: not a time and a value: {line.strip()[:60]!r}")
+        try:
+            rows.append((float(words[0]), float(words[1])))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not numbers: {line.strip()[:60]!r}") from None
+    if len(rows) < 10:
+        raise MeasureError(f"{path}: {len(rows)} rows, too short to be a record")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds nan or inf")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return data
+
+
+def samples(record, times):
+    """The record's value at each time, by linear interpolation; every time must lie inside it."""
+    t, v = record[:, 0], record[:, 1]
+    times = np.asarray(times, float)
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError(f"sample times {times.min():.4g}..{times.max():.4g} s fall outside the record "
+                           f"{t[0]:.4g}..{t[-1]:.4g} s")
+    return np.interp(times, t, v)
+
+
+def clock_samples(record, period, first_edge, lead, first, count):
+    """w(n) for n = first .. first+count-1: VOUT `lead` seconds before rising edge n+1."""
+    n = np.arange(first, first + count)
+    return samples(record, first_edge + (n + 1) * period - lead)
+
+
+# ---- impulse ----
+
+def _fit_joint(d):
+    """A r^k cos(theta k + phi) by variable projection over (theta, r); returns theta, r, A."""
+    k = np.arange(len(d))
+
+    def basis(theta, r):
+        env = r ** k
+        return np.column_stack([env * np.cos(theta * k), env * np.sin(theta * k)])
+
+    def residual(x):
+        b = basis(*x)
+        coef = np.linalg.lstsq(b, d, rcond=None)[0]
+        return b @ coef - d
+
+    best = None
+    for theta0 in (math.pi / 2 - 0.02, math.pi / 2, math.pi / 2 + 0.02):
+        for r0 in (0.98, 0.995, 0.999):
+            fit = least_squares(residual, [theta0, r0], bounds=([0.05, 0.5], [math.pi - 0.05, 1.2]),
+                                xtol=1e-14, ftol=1e-14, gtol=1e-14)
+            if best is None or fit.cost < best.cost:
+                best = fit
+    if not best.success:
+        raise MeasureError(f"the joint fit did not converge: {best.message}")
+    theta, r = best.x
+    coef = np.linalg.lstsq(basis(theta, r), d, rcond=None)[0]
+    return theta, r, float(np.hypot(*coef))
+
+
+def _fit_path(d, omega):
+    """rho^m (alpha cos(Om m) + beta sin(Om m)) for one path's samples, rho and Om free (Om starts
+    at twice the joint theta); returns rho, alpha (the envelope at the path's first sample)."""
+    m = np.arange(len(d))
+
+    def basis(rho, om):
+        env = rho ** m
+        return np.column_stack([env * np.cos(om * m), env * np.sin(om * m)])
+
+    def residual(x):
+        b = basis(*x)
+        return b @ np.linalg.lstsq(b, d, rcond=None)[0] - d
+
+    best = None
+    for rho0 in (0.95, 0.99, 0.998):
+        fit = least_squares(residual, [rho0, omega], bounds=([0.2, omega - 0.5], [1.5, omega + 0.5]),
+                            xtol=1e-14, ftol=1e-14, gtol=1e-14)
+        if best is None or fit.cost < best.cost:
+            best = fit
+    if not best.success:
+        raise MeasureError(f"a path fit did not converge: {best.message}")
+    rho = float(best.x[0])
+    alpha = float(np.linalg.lstsq(basis(*best.x), d, rcond=None)[0][0])
+    return rho, alpha
+
+
+def impulse_figures(d, pulse, fs):
+    """Figures of the difference record d(n), n from the first clock after the pulse's first edge."""
+    d = np.asarray(d, float)
+    if len(d) < 40:
+        raise MeasureError(f"{len(d)} samples: the impulse fit needs at least 40")
+    if not pulse or not math.isfinite(pulse):
+        raise MeasureError("the pulse amplitude must be a non-zero number")
+    if np.max(np.abs(d)) < 1e-3 * abs(pulse):
+        raise MeasureError("the pulsed and unpulsed records do not differ: no response to fit")
+    theta, r, amp = _fit_joint(d)
+    out = {"fc_hz": theta * fs / (2 * math.pi), "joint_radius": r}
+    peaks = []
+    for parity, name in ((0, "a"), (1, "b")):
+        rho, alpha = _fit_path(d[parity::2], (2 * theta) % (2 * math.pi))
+        radius = math.sqrt(rho)
+        gain = abs(alpha / pulse)
+        peak = gain / (1 - rho) if rho < 1 else math.inf
+        out[f"radius_{name}"] = radius
+        out[f"gain_{name}"] = gain
+        out[f"peak_gain_db_{name}"] = 20 * math.log10(peak) if math.isfinite(peak) and peak > 0 else math.inf
+        peaks.append((peak, radius))
+    # The worse path sets both figures: the lower radius, and the lower peak gain.
+    out["pole_radius"] = min(radius for _, radius in peaks)
+    worst_peak = min(peak for peak, _ in peaks)
+    out["peak_gain_db"] = 20 * math.log10(worst_peak) if worst_peak > 0 else -math.inf
+    return out
+
+
+# ---- tone ----
+
+def tone_line(x, freq, fs):
+    """Complex amplitude of the component at freq in the samples x (window of whole periods)."""
+    n = np.arange(len(x))
+    cycles = freq * len(x) / fs
+    if abs(cycles - round(cycles)) > 1e-6:
+        raise MeasureError(f"{len(x)} samples hold {cycles:.3f} periods of {freq:g} Hz, not a whole number")
+    return 2 * np.mean(np.asarray(x) * np.exp(-2j * math.pi * freq * n / fs))
+
+
+def tone_figures(x, amp, freq, fs):
+    """Gain at freq and the image at fs/2 - freq, from samples with the idle run already subtracted."""
+    if not amp or not math.isfinite(amp):
+        raise MeasureError("the tone amplitude must be a non-zero number")
+    main = abs(tone_line(x, freq, fs))
+    image = abs(tone_line(x, fs / 2 - freq, fs)) if abs(fs / 2 - freq - freq) > 1e-9 else 0.0
+    if main <= 0:
+        raise MeasureError("no output at the tone's frequency")
+    return {"gain_db": 20 * math.log10(main / abs(amp)),
+            "image_dbc": 20 * math.log10(image / main) if image > 0 else -math.inf,
+            "freq_hz": peak_frequency(x, fs)}
+
+
+def peak_frequency(x, fs):
+    """The frequency of the strongest component, refined by a sinusoid fit around the DFT peak."""
+    x = np.asarray(x, float) - np.mean(x)
+    spectrum = np.abs(np.fft.rfft(x * np.hanning(len(x)), 64 * len(x)))
+    f0 = np.argmax(spectrum) * fs / (64 * len(x))
+    n = np.arange(len(x))
+
+    def residual(p):
+        return p[1] * np.cos(2 * math.pi * p[0] * n / fs) + p[2] * np.sin(2 * math.pi * p[0] * n / fs) - x
+
+    fit = least_squares(residual, [f0, np.std(x), 0.0], xtol=1e-14, ftol=1e-14)
+    return float(fit.x[0])
+
+
+# ---- command line ----
+
+def _print(figures, prefix=""):
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value:.10g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    sub = parser.add_subparsers(dest="what", required=True)
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--period", type=float, required=True, help="clock period, s")
+    common.add_argument("--first-edge", type=float, required=True, help="time of rising edge n = 0, s")
+    common.add_argument("--lead", type=float, required=True, help="sample this long before the next rising edge, s")
+    common.add_argument("--first", type=int, required=True, help="first clock n of the fit or window")
+    common.add_argument("--count", type=int, required=True, help="number of clocks")
+    imp = sub.add_parser("impulse", parents=[common])
+    imp.add_argument("--pulsed", required=True)
+    imp.add_argument("--unpulsed", required=True)
+    imp.add_argument("--pulse", type=float, required=True, help="input pulse amplitude, V")
+    ton = sub.add_parser("tone", parents=[common])
+    ton.add_argument("--run", required=True, help="record with the tone on VIN")
+    ton.add_argument("--idle", required=True, help="record with VIN at VREF")
+    ton.add_argument("--amp", type=float, required=True, help="tone amplitude, V")
+    ton.add_argument("--freq", type=float, required=True, help="tone frequency, Hz")
+    ton.add_argument("--prefix", default="", help="prefix of the printed names")
+    args = parser.parse_args(argv)
+    fs = 1 / args.period
+    try:
+        if args.count < 1:
+            raise MeasureError("--count must be positive")
+        window = (args.period, args.first_edge, args.lead, args.first, args.count)
+        if args.what == "impulse":
+            d = clock_samples(read_record(args.pulsed), *window) - clock_samples(read_record(args.unpulsed), *window)
+            _print(impulse_figures(d, args.pulse, fs))
+        else:
+            idle = clock_samples(read_record(args.idle), *window)
+            x = clock_samples(read_record(args.run), *window) - idle
+            figures = tone_figures(x, args.amp, args.freq, fs)
+            figures["fs4_line_mv"] = 1e3 * abs(tone_line(idle, fs / 4, fs))
+            _print(figures, args.prefix)
+    except MeasureError as error:
+        print(f"measure.py: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,25 @@
+* vp_path: one path of the Veepath I2P resonator: a pseudo-differential pair of integrators (+y on
+* the P side, -y on the N side), each a vp_ota with its Ci, sharing the input capacitors and the
+* common-mode loop of vp_sw. Hand-written SPICE; the leaves are vp_ota, vp_sw and vp_caps.
+* Until the path is drawn, the wires between its blocks carry estimated loads (C to VSS, marked).
+*
+* VREFQ is the quiet VREF branch (OTA non-inverting inputs only); VREFC is the charge branch (top
+* plates, T-switch middles, the common-mode loop). Phases as in vp_sw.
+.subckt vp_path VDDA VSS VIN VREFQ VREFC VOUT NB PB PD RST CI SM SP SN SH RD RP RN
+XOP VDDA VSS VREFQ VG_P OUT_P NB PB PD vp_ota
+XON VDDA VSS VREFQ VG_N OUT_N NB PB PD vp_ota
+XSW VSS VIN VREFC VOUT RST CI SM SP SN SH RD RP RN
++ OUT_P VG_P CIB_P CST_P OUT_N VG_N CIB_N CST_N CMT CHT_P CHT_N vp_sw
+XC OUT_P CIB_P OUT_N CIB_N CST_P VG_P CST_N VG_N CMT VG_P VG_N CHT_P CHT_N VSS vp_caps
+* estimated wire loads: the virtual grounds run from the OTA inputs over the cap array (about
+* 60 um of Metal2 each), the outputs likewise; the cap plates' own parasitics are left to extraction
+CWVGP VG_P VSS 8f
+CWVGN VG_N VSS 8f
+CWOP OUT_P VSS 8f
+CWON OUT_N VSS 8f
+CWCIP CIB_P VSS 3f
+CWCIN CIB_N VSS 3f
+CWSP CST_P VSS 5f
+CWSN CST_N VSS 5f
+CWCM CMT VSS 2f
+.ends vp_path

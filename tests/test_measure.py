@@ -1,0 +1,176 @@
+"""Cases for model/measure.py: records with a known answer, the record of review finding R4, the
+two-path case (one path weaker, in both orders), slips that must be caught, and bad input."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import measure  # noqa: E402
+
+FS = 200e3
+T = 1 / FS
+EDGE0 = 1e-6          # rising edge n = 0
+LEAD = 0.2e-6         # samples 0.2 us before the next rising edge
+CASES = ROOT / "tests" / "cases"
+
+
+def resonator(n, radius, fc, pulse, gains=(1.0, 1.0), radii=None, start=5, width=2):
+    """An I2P resonator's output w(n), as the architecture's model writes it, for a pulse of
+    `width` clocks on the input from clock `start`.
+
+    Path p = n mod 2 is active in clock n with sign c(n) (+ + - - over n mod 4):
+        y_p <- rho_p y_p + g_p c(n) u(n-1) + kappa c(n) w(n-1),   w(n) = c(n) y_p,
+    so w(n) = kappa w(n-1) - rho w(n-2) + g u(n-1): poles at radius sqrt(rho), and the small
+    z^-1 coupling kappa = 2 r cos(theta) moves the centre to fc.
+    """
+    radii = radii or (radius, radius)
+    theta = 2 * math.pi * fc / FS
+    kappa = 2 * radius * math.cos(theta)
+    u = np.zeros(n)
+    u[start:start + width] = pulse
+    y, w = [0.0, 0.0], np.zeros(n)
+    for i in range(n):
+        p, c = i % 2, (1 if i % 4 in (0, 1) else -1)
+        y[p] = radii[p] ** 2 * y[p] + gains[p] * c * (u[i - 1] if i else 0) + kappa * c * (w[i - 1] if i else 0)
+        w[i] = c * y[p]
+    return w
+
+
+def write_record(path, w, extra=None):
+    """A staircase record: w(n) held over clock n, as VOUT holds in phase 2."""
+    n = len(w)
+    times, values = [], []
+    for i in range(n):
+        t0 = EDGE0 + i * T
+        values_i = w[i] + (extra[i] if extra is not None else 0.0)
+        times += [t0 + 1e-9, t0 + T - 1e-9]
+        values += [values_i, values_i]
+    np.savetxt(path, np.column_stack([times, values]))
+    return path
+
+
+def run_impulse(tmp_path, pulsed, unpulsed, pulse, first=6, count=200):
+    a = write_record(tmp_path / "pulsed.txt", pulsed)
+    b = write_record(tmp_path / "unpulsed.txt", unpulsed)
+    d = (measure.clock_samples(measure.read_record(a), T, EDGE0, LEAD, first, count)
+         - measure.clock_samples(measure.read_record(b), T, EDGE0, LEAD, first, count))
+    return measure.impulse_figures(d, pulse, FS)
+
+
+def test_known_decay(tmp_path):
+    """A clean resonator of radius 0.995 at exactly fs/4 with unit path gain."""
+    w = resonator(230, 0.995, 50e3, 0.2)
+    got = run_impulse(tmp_path, w, np.zeros_like(w), 0.2)
+    assert got["pole_radius"] == pytest.approx(0.995, abs=1e-5)
+    assert got["fc_hz"] == pytest.approx(50e3, abs=1)
+    assert got["peak_gain_db"] == pytest.approx(20 * math.log10(1 / (1 - 0.995 ** 2)), abs=0.02)
+
+
+def test_record_of_r4(tmp_path):
+    """R4: r = 0.998, fc = 50 150 Hz, a 2 mV fs/4 line and 20 mV of drift in both runs."""
+    n = 230
+    w = resonator(n, 0.998, 50150, 0.2)
+    line = 2e-3 * np.cos(math.pi / 2 * np.arange(n) + 0.3)
+    drift = 20e-3 * np.arange(n) / n
+    got = run_impulse(tmp_path, w + line + drift, line + drift, 0.2)
+    assert got["pole_radius"] == pytest.approx(0.998, abs=1e-4)
+    assert got["fc_hz"] == pytest.approx(50150, abs=10)
+    expect = 20 * math.log10(1 / (1 - 0.998 ** 2))
+    assert got["peak_gain_db"] == pytest.approx(expect, abs=0.1)
+
+
+@pytest.mark.parametrize("order", [(0.985, 0.998), (0.998, 0.985)])
+def test_weak_path_in_both_orders(tmp_path, order):
+    """Design-review case: path B (or A) loses 3 % a step. The worse path sets the radius."""
+    w = resonator(230, 0.998, 50e3, 0.2, radii=order)
+    got = run_impulse(tmp_path, w, np.zeros_like(w), 0.2)
+    assert got["pole_radius"] == pytest.approx(0.985, abs=2e-4)
+    assert got["peak_gain_db"] == pytest.approx(20 * math.log10(1 / (1 - 0.985 ** 2)), abs=0.1)
+
+
+@pytest.mark.parametrize("gains", [(1.0, 0.9), (0.9, 1.0)])
+def test_weak_gain_in_both_orders(tmp_path, gains):
+    w = resonator(230, 0.995, 50e3, 0.2, gains=gains)
+    got = run_impulse(tmp_path, w, np.zeros_like(w), 0.2)
+    assert got["peak_gain_db"] == pytest.approx(20 * math.log10(0.9 / (1 - 0.995 ** 2)), abs=0.05)
+
+
+def test_dead_path_fails_the_radius(tmp_path):
+    """A path that gives nothing is not hidden by the other one."""
+    w = resonator(230, 0.998, 50e3, 0.2, gains=(1.0, 0.0))
+    w[1::2] += 1e-7 * np.cos(np.arange(len(w[1::2])))   # a little noise where path B is dead
+    got = run_impulse(tmp_path, w, np.zeros_like(w), 0.2)
+    assert got["peak_gain_db"] < 0
+
+
+def test_factor_of_two_in_gain_is_caught(tmp_path):
+    """A path gain of 1/2 (review finding R1: Cs = Ci) reads 6 dB low, not within 0.1 dB."""
+    w = resonator(230, 0.995, 50e3, 0.2, gains=(0.5, 0.5))
+    got = run_impulse(tmp_path, w, np.zeros_like(w), 0.2)
+    full = 20 * math.log10(1 / (1 - 0.995 ** 2))
+    assert got["peak_gain_db"] == pytest.approx(full - 6.02, abs=0.05)
+
+
+def test_swapped_path_sign_moves_the_centre(tmp_path):
+    """One path's samples negated (a swapped sign line) reads at fs/2 - fc, not at fc."""
+    w = resonator(230, 0.998, 50150, 0.2)
+    w[1::2] *= -1
+    got = run_impulse(tmp_path, w, np.zeros_like(w), 0.2)
+    assert got["fc_hz"] == pytest.approx(49850, abs=10)
+
+
+def test_known_tone():
+    n = np.arange(80)
+    x = 0.1 * np.cos(2 * math.pi * 45e3 * n / FS + 0.4) + 0.001 * np.cos(2 * math.pi * 55e3 * n / FS)
+    got = measure.tone_figures(x, 1e-3, 45e3, FS)
+    assert got["gain_db"] == pytest.approx(40.0, abs=1e-6)
+    assert got["image_dbc"] == pytest.approx(-40.0, abs=1e-6)
+    assert got["freq_hz"] == pytest.approx(45e3, abs=5)
+
+
+def test_tone_window_must_hold_whole_periods():
+    with pytest.raises(measure.MeasureError):
+        measure.tone_figures(np.ones(81), 1e-3, 45e3, FS)
+
+
+def _cli(*args):
+    return subprocess.run([sys.executable, str(ROOT / "model" / "measure.py"), *map(str, args)],
+                          capture_output=True, text=True)
+
+
+IMPULSE = ["impulse", "--period", T, "--first-edge", EDGE0, "--lead", LEAD, "--first", 6, "--count", 200, "--pulse", 0.2]
+
+
+def test_cli_prints_figures(tmp_path):
+    w = resonator(230, 0.995, 50e3, 0.2)
+    a, b = write_record(tmp_path / "a.txt", w), write_record(tmp_path / "b.txt", np.zeros_like(w))
+    done = _cli(*IMPULSE, "--pulsed", a, "--unpulsed", b)
+    assert done.returncode == 0, done.stderr
+    names = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(names["pole_radius"]) == pytest.approx(0.995, abs=1e-5)
+
+
+@pytest.mark.parametrize("bad", ["missing_record.txt", "garbled_record.txt", "short_record.txt"])
+def test_cli_fails_on_bad_input(tmp_path, bad):
+    w = resonator(230, 0.995, 50e3, 0.2)
+    good = write_record(tmp_path / "good.txt", w)
+    done = _cli(*IMPULSE, "--pulsed", good, "--unpulsed", CASES / bad)
+    assert done.returncode == 2 and not done.stdout
+
+
+def test_cli_fails_when_samples_lie_outside(tmp_path):
+    w = resonator(50, 0.995, 50e3, 0.2)
+    a = write_record(tmp_path / "a.txt", w)
+    done = _cli(*IMPULSE, "--pulsed", a, "--unpulsed", a)
+    assert done.returncode == 2 and not done.stdout
+
+
+def test_no_response_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.impulse_figures(np.zeros(200), 0.2, FS)
