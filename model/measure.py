@@ -132,8 +132,9 @@ def _fit_path(d, omega):
     return rho, alpha
 
 
-def impulse_figures(d, pulse, fs):
-    """Figures of the difference record d(n), n from the first clock after the pulse's first edge."""
+def impulse_figures(d, pulse, fs, first=0):
+    """Figures of the difference record d(n), n = first, first+1, ...: path A is active in even
+    clocks n and path B in odd ones."""
     d = np.asarray(d, float)
     if len(d) < 40:
         raise MeasureError(f"{len(d)} samples: the impulse fit needs at least 40")
@@ -144,7 +145,8 @@ def impulse_figures(d, pulse, fs):
     theta, r, amp = _fit_joint(d)
     out = {"fc_hz": theta * fs / (2 * math.pi), "joint_radius": r}
     peaks = []
-    for parity, name in ((0, "a"), (1, "b")):
+    for parity in (0, 1):
+        name = "a" if (first + parity) % 2 == 0 else "b"
         rho, alpha = _fit_path(d[parity::2], (2 * theta) % (2 * math.pi))
         radius = math.sqrt(rho)
         gain = abs(alpha / pulse)
@@ -198,6 +200,64 @@ def peak_frequency(x, fs):
     return float(fit.x[0])
 
 
+# ---- wake-up ----
+
+def read_table(path, columns):
+    """A record of several columns (time first), as wrdata writes with wr_singlescale."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(lines, 1):
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not numbers: {line.strip()[:60]!r}") from None
+        if len(row) != columns:
+            raise MeasureError(f"{path}:{number}: {len(row)} columns, not {columns}")
+        rows.append(row)
+    data = np.array(rows)
+    if len(data) < 10 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: too short, not finite, or time runs backwards")
+    return data
+
+
+def rising(t, v, level, after):
+    """Times where v crosses level upwards after the time `after` (linear interpolation)."""
+    above = v >= level
+    idx = np.nonzero(~above[:-1] & above[1:] & (t[1:] > after))[0]
+    return [t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]) for i in idx]
+
+
+def wakeup_figures(data, release, period, lead, level, count=8):
+    """One wake-up run: columns time, VOUT, READY, then the four OTA outputs A.P A.N B.P B.N.
+
+    The run wakes once from a clean start (reference), is put to sleep at a peak of a full-scale
+    burst, and released at `release`. t_ready_us: release to READY. settle_mv: the worst OTA output
+    at READY against its reset level (its value at the end of its next idle clock: path B is idle
+    in clock 0, path A in clock 1). residue_mv: the worst VOUT sample of the `count` clocks after
+    READY against the same samples after the clean wake-up.
+    """
+    t, vout, ready = data[:, 0], data[:, 1], data[:, 2]
+    edges = rising(t, ready, level, 0.0)
+    first, again = edges[0] if edges else None, [e for e in rising(t, ready, level, release)]
+    if first is None or first >= release or not again:
+        raise MeasureError("READY did not rise once before the release and once after it")
+    t_ready = again[0]
+    settle = 0.0
+    for column, idle_clock in ((3, 1), (4, 1), (5, 0), (6, 0)):
+        reset_level = samples(data[:, [0, column]], [t_ready + (idle_clock + 1) * period - lead])[0]
+        at_ready = samples(data[:, [0, column]], [t_ready - 10e-9])[0]
+        settle = max(settle, abs(at_ready - reset_level))
+    n = np.arange(count)
+    woken = samples(data[:, [0, 1]], t_ready + (n + 1) * period - lead)
+    clean = samples(data[:, [0, 1]], first + (n + 1) * period - lead)
+    return {"t_ready_us": (t_ready - release) * 1e6, "settle_mv": settle * 1e3,
+            "residue_mv": float(np.max(np.abs(woken - clean))) * 1e3}
+
+
 # ---- command line ----
 
 def _print(figures, prefix=""):
@@ -224,15 +284,26 @@ def main(argv=None):
     ton.add_argument("--amp", type=float, required=True, help="tone amplitude, V")
     ton.add_argument("--freq", type=float, required=True, help="tone frequency, Hz")
     ton.add_argument("--prefix", default="", help="prefix of the printed names")
+    wak = sub.add_parser("wakeup")
+    wak.add_argument("--period", type=float, required=True, help="clock period, s")
+    wak.add_argument("--lead", type=float, required=True, help="sample this long before the next rising edge, s")
+    wak.add_argument("--level", type=float, required=True, help="READY's logic threshold, V")
+    wak.add_argument("--run", nargs=2, action="append", metavar=("RECORD", "RELEASE"), required=True,
+                     help="a run's record and its PD release time, s; the worst of all runs is printed")
     args = parser.parse_args(argv)
-    fs = 1 / args.period
     try:
+        fs = 1 / args.period
+        if args.what == "wakeup":
+            runs = [wakeup_figures(read_table(path, 7), float(release), args.period, args.lead, args.level)
+                    for path, release in args.run]
+            _print({name: max(run[name] for run in runs) for name in runs[0]})
+            return 0
         if args.count < 1:
             raise MeasureError("--count must be positive")
         window = (args.period, args.first_edge, args.lead, args.first, args.count)
         if args.what == "impulse":
             d = clock_samples(read_record(args.pulsed), *window) - clock_samples(read_record(args.unpulsed), *window)
-            _print(impulse_figures(d, args.pulse, fs))
+            _print(impulse_figures(d, args.pulse, fs, args.first))
         else:
             idle = clock_samples(read_record(args.idle), *window)
             x = clock_samples(read_record(args.run), *window) - idle

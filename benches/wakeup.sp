@@ -1,0 +1,55 @@
+* wakeup: the whole Veepath macro on transistors. It wakes once from a clean start (the reference),
+* resonates at full scale after a 50 kHz burst, is put to sleep with PD at a peak, and is released
+* at one of four fixed CLK phases (20 ns before and after a rising edge, mid-high, mid-low; review
+* R7), one run each with one mismatch draw. model/measure.py prints the worst of the four runs:
+* t_ready_us (release to READY), settle_mv (OTA outputs at READY against their reset level) and
+* residue_mv (VOUT over 8 clocks after READY against the clean wake-up, VIN at VREF).
+.include $ROOT/netlist/veepath.spice
+.include $ROOT/netlist/vp_path.spice
+
+* rising edges at 2.5 us + k 5 us; the first READY at 37.5 us (edge 7)
+.param tclk=5u
+* burst: 35 mV at 50 kHz from 86.25 us to 166.25 us (4 whole periods cancel it after), sampled at
+* 45 degrees so that both paths take it; about 0.2 V at VOUT after its 16 clocks
+* PD again at 176.25 us (end of a phase 2, a peak), released near edge 39 (197.5 us)
+.param trel=197.48u
+
+VDDA VDDA 0 {vdd}
+VDDD VDDD 0 {vdd}
+VCLK CLKS 0 PULSE(0 {vdd} 2.5u 10n 10n {tclk/2-10n} {tclk})
+RCLK CLKS CLK 1k
+VPD PDS 0 PWL(0 {vdd} 10u {vdd} 10.01u 0 176.25u 0 176.26u {vdd} {trel} {vdd} {trel+10n} 0)
+RPD PDS PD 1k
+VB1 VINS VB 0 SIN(0 35m 50k 86.25u)
+VB2 VB VINR 0 SIN(0 -35m 50k 166.25u)
+VINR VINR 0 0.3
+RIN VINS VIN 10k
+VREF VREFS 0 0.3
+RREF VREFS VREF 10k
+
+XDUT VDDA VDDD 0 CLK PD VIN VREF VOUT READY veepath
+
+VNX NXG 0 PULSE({vdd} 0 2.5u 10n 10n {tclk/2-10n} {tclk})
+XMNX VOUT NXG NXC 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XCNX NXC 0 cap_cmim w=11.5u l=11.5u
+CRDY READY 0 5f
+
+.control
+set wr_singlescale
+save v(vout) v(ready) v(xdut.xpa.out_p) v(xdut.xpa.out_n) v(xdut.xpb.out_p) v(xdut.xpb.out_n)
+* release 20 ns before edge 39, 20 ns after it, mid-high and mid-low
+tran 10n 280u 0 50n
+wrdata wake1.txt v(vout) v(ready) v(xdut.xpa.out_p) v(xdut.xpa.out_n) v(xdut.xpb.out_p) v(xdut.xpb.out_n)
+alterparam trel=197.52u
+reset
+tran 10n 280u 0 50n
+wrdata wake2.txt v(vout) v(ready) v(xdut.xpa.out_p) v(xdut.xpa.out_n) v(xdut.xpb.out_p) v(xdut.xpb.out_n)
+alterparam trel=198.75u
+reset
+tran 10n 280u 0 50n
+wrdata wake3.txt v(vout) v(ready) v(xdut.xpa.out_p) v(xdut.xpa.out_n) v(xdut.xpb.out_p) v(xdut.xpb.out_n)
+alterparam trel=201.25u
+reset
+tran 10n 280u 0 50n
+wrdata wake4.txt v(vout) v(ready) v(xdut.xpa.out_p) v(xdut.xpa.out_n) v(xdut.xpb.out_p) v(xdut.xpb.out_n)
+.endc

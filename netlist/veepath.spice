@@ -1,0 +1,45 @@
+* veepath: the top of the Veepath macro, an integrating two-path (I2P) switched-capacitor bandpass
+* resonator at fs/4 ("Low-Voltage Switched-Capacitor Resonators", Keskin, Moon, Temes, section 6):
+* H(z) = z^-1 / (1 + z^-2), 50 kHz from a 200 kHz clock, single-ended output at 0.3 V.
+* Hand-written SPICE; its leaves are vp_pdrx, vp_bias, vp_clkgen, vp_seq (stdcells), vp_path's
+* vp_ota, vp_sw and vp_caps. No ideal element stands in or between the blocks; the wires between
+* them carry estimated loads (C to VSS, marked).
+*
+* Ports: VDDA VDDD VSS CLK PD VIN VREF VOUT READY (architecture, "Ports of veepath").
+*   PD must be high while the supplies ramp: the macro has no power-on reset.
+*   VDDD feeds the wake-up sequencer only, so its leakage is reported apart.
+.subckt veepath VDDA VDDD VSS CLK PD VIN VREF VOUT READY
+* ---- PD receiver: the only place that reads the PD pin (review R8) ----
+XRX VDDA VSS PD PDI PDIB vp_pdrx
+* ---- bias: one beta multiplier for the four OTAs ----
+XBI VDDA VSS PDI NB PB vp_bias
+* ---- wake-up sequencer (sg13g2_stdcell netlist from rtl/vp_seq.sv) ----
+XSQ VDDD VSS CLK PDI HOLD READY vp_seq
+* ---- clock generator: phases of both paths ----
+XCG VDDA VSS CLK PDI HOLD RSTA CIA SMA SPA SNA SHA RDA RPA RNA
++ RSTB CIB SMB SPB SNB SHB RDB RPB RNB vp_clkgen
+* ---- the two paths; their output commutators share VOUT ----
+XPA VDDA VSS VIN VREFQ VREF VOUT NB PB PDI RSTA CIA SMA SPA SNA SHA RDA RPA RNA vp_path
+XPB VDDA VSS VIN VREFQ VREF VOUT NB PB PDI RSTB CIB SMB SPB SNB SHB RDB RPB RNB vp_path
+* ---- VREF: a charge branch and a quiet branch ----
+* The charge branch (the paths' VREFC) is the pin's own net: it takes the top-plate charge kicks (up to Cs*u/2 = 0.2 pC a clock): 4 pF here plus the 10 kOhm
+* source outside settle a kick in well under 1 us, inside the 5 us idle clock.
+XDC0 VREF VSS cap_cmim w=36.5u l=36.5u
+XDC1 VREF VSS cap_cmim w=36.5u l=36.5u
+* VREFQ feeds only the four OTAs' non-inverting inputs (gates: no DC current): a 200 kOhm rhigh and
+* 2 pF filter it (tau = 0.4 us), so a kick on VREFC reaches it 25 times smaller and has died away
+* long before a sampling edge; it does not couple one path into the other (a z^-1 term).
+XRQ1 VREF RQ1 VSS rhigh w=0.5u l=18u b=0
+XRQ2 RQ1 RQ2 VSS rhigh w=0.5u l=18u b=0
+XRQ3 RQ2 RQ3 VSS rhigh w=0.5u l=18u b=0
+XRQ4 RQ3 VREFQ VSS rhigh w=0.5u l=18u b=0
+XDQ0 VREFQ VSS cap_cmim w=36.5u l=36.5u
+* ---- estimated wire loads of the top-level nets ----
+CWVIN VIN VSS 20f
+CWVOUT VOUT VSS 20f
+CWVRQ VREFQ VSS 10f
+CWVRC VREF VSS 20f
+CWNB NB VSS 10f
+CWPB PB VSS 10f
+CWPDI PDI VSS 10f
+.ends veepath
