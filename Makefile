@@ -19,6 +19,8 @@ help:
 	@echo "make flow         the stock OpenROAD flow (ORFS, ihp-sg13g2) on vp_seq, in build/flow/"
 	@echo "make flow-check   the flow (or its last run of the same sources): route_violations, setup_slack_ns, hold_slack_ns"
 	@echo "make clean-seq    remove build/seq;  make clean-flow  remove build/flow"
+	@echo "make test         the tests of the project's own code (pytest: model/measure.py)"
+	@echo "make whole BENCH=impulse CORNER=tt   a whole-circuit bench of benches/whole.toml (hours; not in CI)"
 
 # Synthesis: the HOLD flop (the only one set by PDI) is mapped alone onto a flop with a Q_N pin, so
 # that HOLD comes straight from a flop; the others take the smaller flop without Q_N. The SPICE
@@ -85,3 +87,15 @@ clean-seq:
 	rm -rf $(SEQ_BUILD)
 clean-flow:
 	rm -rf build/flow
+
+# ---- tests of the project's own code (the README's test command) ----
+.PHONY: test
+test:
+	$(PYTHON) -m pytest -q tests
+
+# ---- whole-circuit benches that CI does not run (README, "CI time") ----
+BENCH ?= impulse
+CORNER ?= tt
+.PHONY: whole
+whole: seq
+	signoff sim benches/whole.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/whole-$(BENCH)-$(CORNER)

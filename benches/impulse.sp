@@ -13,12 +13,13 @@
 * the pulse: 0.2 V for 7.5 us, its edges 1.25 us from any CLK edge, over rising edges 5 and 6
 .param pulse=0.2 tp1={tedge0+4*tclk+3.75u} tp2={tedge0+6*tclk+1.25u}
 
-VDDA VDDA 0 {vdd}
-VDDD VDDD 0 {vdd}
+* supplies ramp in 2 us with PD high, as the datasheet asks (no power-on reset inside)
+VDDA VDDA 0 PWL(0 0 2u {vdd})
+VDDD VDDD 0 PWL(0 0 2u {vdd})
 * real source impedances and edges (architecture, "Ports of veepath")
 VCLK CLKS 0 PULSE(0 {vdd} 2.5u 10n 10n {tclk/2-10n} {tclk})
 RCLK CLKS CLK 1k
-VPD PDS 0 PWL(0 {vdd} 10u {vdd} 10.01u 0)
+VPD PDS 0 PWL(0 0 2u {vdd} 10u {vdd} 10.01u 0)
 RPD PDS PD 1k
 VIN VINS 0 PWL(0 0.3 {tp1} 0.3 {tp1+10n} {0.3+pulse} {tp2} {0.3+pulse} {tp2+10n} 0.3)
 RIN VINS VIN 10k

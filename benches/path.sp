@@ -12,12 +12,12 @@
 * (end of n = 2), D(50) at 552.3 us (end of n = 102)
 .param tclk=5u u=0.2
 
-VDDA VDDA 0 {vdd}
+VDDA VDDA 0 PWL(0 0 2u {vdd})
 VCLK CLKS 0 PULSE(0 {vdd} 2.5u 10n 10n {tclk/2-10n} {tclk})
 RCLK CLKS CLK 1k
-VPD PDS 0 PWL(0 {vdd} 2u {vdd} 2.01u 0)
+VPD PDS 0 PWL(0 0 2u {vdd} 4u {vdd} 4.01u 0)
 RPD PDS PD 1k
-VHOLD HOLDS 0 PWL(0 {vdd} 37.501u {vdd} 37.511u 0)
+VHOLD HOLDS 0 PWL(0 0 2u {vdd} 37.501u {vdd} 37.511u 0)
 RHOLD HOLDS HOLD 1k
 VIN VINS 0 PWL(0 0.3 43.75u 0.3 43.76u {0.3+u} 48.75u {0.3+u} 48.76u 0.3)
 RIN VINS VIN 10k
@@ -31,7 +31,8 @@ XDC VREF 0 cap_cmim w=51.6u l=51.6u
 XRX VDDA 0 PD PDI PDIB vp_pdrx
 XBI VDDA 0 PDI NB PB vp_bias
 XCG VDDA 0 CLK PDI HOLD RSTA CIA SMA SPA SNA SHA RDA RPA RNA
-+ RSTB CIB SMB SPB SNB SHB RDB RPB RNB vp_clkgen
++ RSTB CIB SMB SPB SNB SHB RDB RPB RNB CKS vp_clkgen
+CCKS CKS 0 5f
 XP VDDA 0 VIN VREFQ VREF VOUT NB PB PDI RSTA CIA SMA SPA SNA SHA RDA RPA RNA vp_path
 * path B's gate loads on its phase lines, and B's share of NB/PB (two OTAs' gates)
 CRSTB RSTB 0 8f

@@ -6,8 +6,9 @@
 .include $ROOT/netlist/veepath.spice
 .include $ROOT/netlist/vp_path.spice
 
-VDDA VDDA 0 {vdd}
-VDDD VDDD 0 {vdd}
+* supplies ramp in 2 us with PD high, as the datasheet asks (no power-on reset inside)
+VDDA VDDA 0 PWL(0 0 2u {vdd})
+VDDD VDDD 0 PWL(0 0 2u {vdd})
 * clock: 14 periods of 200 kHz from 2.5 us (10 ns edges), then low from 70 us, then high from 180 us
 VCLK CLKS 0 PWL(0 0 2.5u 0 2.51u {vdd} 5u {vdd} 5.01u 0 7.5u 0 7.51u {vdd} 10u {vdd} 10.01u 0
 + 12.5u 0 12.51u {vdd} 15u {vdd} 15.01u 0 17.5u 0 17.51u {vdd} 20u {vdd} 20.01u 0 22.5u 0 22.51u {vdd}
@@ -18,7 +19,7 @@ VCLK CLKS 0 PWL(0 0 2.5u 0 2.51u {vdd} 5u {vdd} 5.01u 0 7.5u 0 7.51u {vdd} 10u {
 + 180u 0 180.01u {vdd})
 RCLK CLKS CLK 1k
 * PD: asleep at the start (as while the supplies ramp), awake from 10 us, asleep again from 60 us
-VPD PDS 0 PWL(0 {vdd} 10u {vdd} 10.01u 0 60u 0 60.01u {vdd})
+VPD PDS 0 PWL(0 0 2u {vdd} 10u {vdd} 10.01u 0 60u 0 60.01u {vdd})
 RPD PDS PD 1k
 VIN VINS 0 0.3
 RIN VINS VIN 10k

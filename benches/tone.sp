@@ -11,11 +11,12 @@
 .param tclk=5u tedge0=37.5u
 .param amp=1m freq=50k
 
-VDDA VDDA 0 {vdd}
-VDDD VDDD 0 {vdd}
+* supplies ramp in 2 us with PD high, as the datasheet asks (no power-on reset inside)
+VDDA VDDA 0 PWL(0 0 2u {vdd})
+VDDD VDDD 0 PWL(0 0 2u {vdd})
 VCLK CLKS 0 PULSE(0 {vdd} 2.5u 10n 10n {tclk/2-10n} {tclk})
 RCLK CLKS CLK 1k
-VPD PDS 0 PWL(0 {vdd} 10u {vdd} 10.01u 0)
+VPD PDS 0 PWL(0 0 2u {vdd} 10u {vdd} 10.01u 0)
 RPD PDS PD 1k
 VIN VINS 0 SIN(0.3 {amp} {freq} {tedge0})
 RIN VINS VIN 10k

@@ -14,11 +14,12 @@
 * PD again at 176.25 us (end of a phase 2, a peak), released near edge 39 (197.5 us)
 .param trel=197.48u
 
-VDDA VDDA 0 {vdd}
-VDDD VDDD 0 {vdd}
+* supplies ramp in 2 us with PD high, as the datasheet asks (no power-on reset inside)
+VDDA VDDA 0 PWL(0 0 2u {vdd})
+VDDD VDDD 0 PWL(0 0 2u {vdd})
 VCLK CLKS 0 PULSE(0 {vdd} 2.5u 10n 10n {tclk/2-10n} {tclk})
 RCLK CLKS CLK 1k
-VPD PDS 0 PWL(0 {vdd} 10u {vdd} 10.01u 0 176.25u 0 176.26u {vdd} {trel} {vdd} {trel+10n} 0)
+VPD PDS 0 PWL(0 0 2u {vdd} 10u {vdd} 10.01u 0 176.25u 0 176.26u {vdd} {trel} {vdd} {trel+10n} 0)
 RPD PDS PD 1k
 VB1 VINS VB 0 SIN(0 35m 50k 86.25u)
 VB2 VB VINR 0 SIN(0 -35m 50k 166.25u)

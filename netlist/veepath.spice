@@ -13,11 +13,12 @@
 XRX VDDA VSS PD PDI PDIB vp_pdrx
 * ---- bias: one beta multiplier for the four OTAs ----
 XBI VDDA VSS PDI NB PB vp_bias
-* ---- wake-up sequencer (sg13g2_stdcell netlist from rtl/vp_seq.sv) ----
-XSQ VDDD VSS CLK PDI HOLD READY vp_seq
+* ---- wake-up sequencer (sg13g2_stdcell netlist from rtl/vp_seq.sv), clocked by the clock
+* generator's gated clock CKS ----
+XSQ VDDD VSS CKS PDI HOLD READY vp_seq
 * ---- clock generator: phases of both paths ----
 XCG VDDA VSS CLK PDI HOLD RSTA CIA SMA SPA SNA SHA RDA RPA RNA
-+ RSTB CIB SMB SPB SNB SHB RDB RPB RNB vp_clkgen
++ RSTB CIB SMB SPB SNB SHB RDB RPB RNB CKS vp_clkgen
 * ---- the two paths; their output commutators share VOUT ----
 XPA VDDA VSS VIN VREFQ VREF VOUT NB PB PDI RSTA CIA SMA SPA SNA SHA RDA RPA RNA vp_path
 XPB VDDA VSS VIN VREFQ VREF VOUT NB PB PDI RSTB CIB SMB SPB SNB SHB RDB RPB RNB vp_path

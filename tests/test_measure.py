@@ -174,3 +174,45 @@ def test_cli_fails_when_samples_lie_outside(tmp_path):
 def test_no_response_fails():
     with pytest.raises(measure.MeasureError):
         measure.impulse_figures(np.zeros(200), 0.2, FS)
+
+
+def wake_table(path, release, residue=0.0, unsettled=0.0):
+    """A wake-up record: clean READY at 37.5 us, again 27.5 us after `release`; VOUT samples equal
+    to the clean ones plus `residue`; OTA outputs `unsettled` off their reset level at READY."""
+    t = np.arange(0, 300e-6, 10e-9)
+    first, again = 37.5e-6, release + 27.5e-6
+    ready = np.where((t >= first) & (t < 150e-6) | (t >= again), 1.2, 0.0)
+    clock = np.floor((t - first) / 5e-6)
+    vout = 0.3 + 0.01 * np.cos(np.pi / 2 * clock)
+    vout = np.where(t >= again, 0.3 + 0.01 * np.cos(np.pi / 2 * np.floor((t - again) / 5e-6)) + residue, vout)
+    ota = np.full_like(t, 0.3)
+    ota = np.where((t >= again - 1e-6) & (t < again), 0.3 + unsettled, ota)
+    np.savetxt(path, np.column_stack([t, vout, ready, ota, ota, ota, ota]))
+    return path
+
+
+def test_wakeup_known(tmp_path):
+    data = measure.read_table(wake_table(tmp_path / "w.txt", 200e-6, residue=3e-3, unsettled=2e-3), 7)
+    got = measure.wakeup_figures(data, 200e-6, 5e-6, 0.2e-6, 0.6)
+    assert got["t_ready_us"] == pytest.approx(27.5, abs=0.02)
+    assert got["residue_mv"] == pytest.approx(3.0, abs=0.01)
+    assert got["settle_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_wakeup_worst_of_runs_in_both_orders(tmp_path):
+    a = wake_table(tmp_path / "a.txt", 200e-6, residue=1e-3)
+    b = wake_table(tmp_path / "b.txt", 201e-6, residue=4e-3)
+    for order in ((a, "200e-6", b, "201e-6"), (b, "201e-6", a, "200e-6")):
+        done = _cli("wakeup", "--period", 5e-6, "--lead", 0.2e-6, "--level", 0.6,
+                    "--run", order[0], order[1], "--run", order[2], order[3])
+        names = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+        assert float(names["residue_mv"]) == pytest.approx(4.0, abs=0.01)
+
+
+def test_wakeup_without_ready_fails(tmp_path):
+    path = wake_table(tmp_path / "w.txt", 200e-6)
+    data = np.loadtxt(path)
+    data[:, 2] = 0.0
+    np.savetxt(path, data)
+    done = _cli("wakeup", "--period", 5e-6, "--lead", 0.2e-6, "--level", 0.6, "--run", path, "200e-6")
+    assert done.returncode == 2 and not done.stdout
