@@ -1,0 +1,21 @@
+# whole circuit: a 200-clock run takes hours (review R13)
+
+**Failure.** The architecture plans about 30 whole-circuit runs of 220 clocks a CI run, which fits
+30 minutes on 8 cores only if one run takes 4 minutes or less. Measured here (signoff sim, tt, one
+ngspice thread): the whole macro simulates at about 7.6 s of CPU per us of circuit time (100 us in
+756 s, 31 000 time points, 96 500 Newton iterations), so one 220-clock transient takes about 2.3 h
+and the impulse bench (two of them) about 4.6 h. Profiles of parts (rusage all): the clock generator
+alone about 1.1 s/us, one path with ideal phases about 0.1 s/us, the sequencer alone about 0.5 s/us;
+about 15 us a PSP device evaluation and 6 to 7 iterations a time point.
+
+**Cause.** Each Newton iteration evaluates all of about 550 PSP MOS devices, and the logic's edges
+(non-overlap phases, flops, the sequencer's kit cells) set the time steps; trtol=1, needed against
+wrong flop states and "timestep too small", triples the time points.
+
+**Fix so far.** The first clock generator (650 MOS, 18 min for 78 us alone) was replaced by one of
+about 250 (clkgen-first-design.md), and CI runs only the benches that fit (block benches, the
+sequencer, powerdown). The impulse, tone and wakeup benches are in benches/whole.toml, run by hand
+(make whole BENCH=...), and their rows stand in signoff/pending with recorded figures.
+
+**Open.** Ways to try next: fewer distinct edge times a clock in the clock generator, a sequencer
+whose clock stops after READY (fewer edges), and shorter records where the specification allows.
