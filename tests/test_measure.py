@@ -216,3 +216,32 @@ def test_wakeup_without_ready_fails(tmp_path):
     np.savetxt(path, data)
     done = _cli("wakeup", "--period", 5e-6, "--lead", 0.2e-6, "--level", 0.6, "--run", path, "200e-6")
     assert done.returncode == 2 and not done.stdout
+
+
+# ---- the behavioural model, read by the same measure.py (model/veepath_model.py) ----
+import veepath_model as vm  # noqa: E402
+
+
+def test_model_is_the_ideal_resonator():
+    """No errors: w(n) = u(n-1) - w(n-2), u(m) being VIN during clock m, sampled at edge m+1."""
+    u = np.zeros(40)
+    u[5] = 1.0
+    w = vm.run(lambda t: u[int(round(t * FS)) - 1], 40)
+    expect = np.zeros(40)
+    for n in range(40):
+        expect[n] = (u[n - 1] if n else 0) - (expect[n - 2] if n > 1 else 0)
+    assert np.allclose(w, expect)
+
+
+def test_model_loss_reads_as_radius():
+    w = vm.run(vm.pulse_input(0.2, 5), 210, a=vm.Path(mu=0.01), b=vm.Path(mu=0.01))
+    got = measure.impulse_figures(w[5:205], 0.2, FS, first=5)
+    assert got["pole_radius"] == pytest.approx(math.sqrt(0.99), abs=1e-5)
+    assert got["fc_hz"] == pytest.approx(50e3, abs=1)
+
+
+def test_model_gain_mismatch_makes_an_image():
+    """A 2 % path gain difference puts the 45 kHz input's image at 55 kHz about Dg/2 = -40 dBc."""
+    w = vm.run(vm.tone_input(1e-3, 45e3), 600, a=vm.Path(mu=0.01, g=1.01), b=vm.Path(mu=0.01, g=0.99))
+    got = measure.tone_figures(w[400:600], 1e-3, 45e3, FS)
+    assert got["image_dbc"] == pytest.approx(20 * math.log10(0.01), abs=1.0)
