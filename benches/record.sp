@@ -1,6 +1,6 @@
 * record: one transient of the whole Veepath macro on transistors, for the runs recorded by hand
 * (README, "Recorded runs"): woken from power-down, then for nclk clocks with VIN = VREF + a pulse
-* over rising edges 5 and 6 (as in the impulse bench) + a tone of amp at freq from edge 0.
+* over rising edges 5 and 6 (as in the impulse bench) + a tone of amp at freq, 45 degrees at the sampling edges.
 * One point a run: signoff sim ... --at pulse=0,0.2 gives the impulse bench's two records as two
 * runs side by side; model/measure.py then reads the two vout.txt files.
 .include $ROOT/netlist/veepath.spice
@@ -18,7 +18,8 @@ RCLK CLKS CLK 1k
 VPD PDS 0 PWL(0 0 2u {vdd} 10u {vdd} 10.01u 0)
 RPD PDS PD 1k
 VIP VINS VINT 0 PWL(0 0 {tp1} 0 {tp1+10n} {pulse} {tp2} {pulse} {tp2+10n} 0)
-VIT VINT VINR 0 SIN(0 {amp} {freq} {tedge0})
+* the tone starts 2.5 us before edge 0: 45 degrees at the sampling edges, so both paths take it
+VIT VINT VINR 0 SIN(0 {amp} {freq} {tedge0-2.5u})
 VIR VINR 0 0.3
 RIN VINS VIN 10k
 VREF VREFS 0 0.3

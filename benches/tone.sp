@@ -6,7 +6,7 @@
 .include $ROOT/netlist/veepath.spice
 .include $ROOT/netlist/vp_path.spice
 
-* rising edge n = 0 at 37.5 us (READY rises there); the tone starts at edge 0; the .control lines
+* rising edge n = 0 at 37.5 us (READY rises there); the .control lines
 * spell out tstop = edge 201 = 1042.5 us
 .param tclk=5u tedge0=37.5u
 .param amp=1m freq=50k
@@ -18,7 +18,9 @@ VCLK CLKS 0 PULSE(0 {vdd} 2.5u 10n 10n {tclk/2-10n} {tclk})
 RCLK CLKS CLK 1k
 VPD PDS 0 PWL(0 0 2u {vdd} 10u {vdd} 10.01u 0)
 RPD PDS PD 1k
-VIN VINS 0 SIN(0.3 {amp} {freq} {tedge0})
+* the tone's phase is 45 degrees at the sampling edges (it starts 2.5 us before edge 0), so that at
+* 50 kHz both paths take non-zero samples (at 0 degrees path A would sample only zero crossings)
+VIN VINS 0 SIN(0.3 {amp} {freq} {tedge0-2.5u})
 RIN VINS VIN 10k
 VREF VREFS 0 0.3
 RREF VREFS VREF 10k

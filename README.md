@@ -50,11 +50,90 @@ The last command is the impulse bench of the whole circuit at tt; it runs for ho
 
 Every figure is from the schematic (transistor netlists with junction areas and estimated wire
 loads, no layout); none is extracted, and none is from the model (not built yet). Each names the
-run that made it. RESULTS_TABLE
+run that made it.
+
+Runs: "CI" is `signoff run signoff/veepath.toml` (its figures are in build/signoff/veepath/report.json
+after `bash .ci/run`); "block" is `signoff sim signoff/veepath.toml BENCH --samples 0` at the three
+corners; "record" is the whole circuit on transistors in benches/record.sp, one transient a point,
+64 clocks after READY (README, "Recorded runs"), read by model/measure.py. A record is shorter than
+the bench that a row names (207 clocks for the impulse, 201 for the tone), so its figures stand
+beside the rows in signoff/pending and do not meet them.
+
+| row or figure | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| centre frequency, impulse | 49 750 - 50 250 Hz | 50 000.7 | REC_SS_FC | REC_FF_FC | record (59-clock fit) |
+| pole radius, worse path | 0.99 - 1 (stretch 0.998) | 0.99894 (A), B 0.99980 | REC_SS_R | REC_FF_R | record (59-clock fit) |
+| path gain g_A, g_B (R1) | 1.00 +- 0.02 | 0.9994, 0.9993 | REC_SS_G | REC_FF_G | record |
+| peak gain at fs/4, worse path | >= 30 dB | 53.5 | REC_SS_PK | REC_FF_PK | record |
+| active supply current | <= 20 uA (stretch 10) | 14.2 | - | - | record |
+| READY after PD falls, clean start | <= 40 us | 27.5 | - | - | record (one release phase) |
+| power-down current at 105 C | <= 200 nA | 21.2 | 5.7 | 105.5 | CI (powerdown) |
+| sequencer leakage at 105 C (stretch, reported) | - | 46.4 | 5.8 | 283.6 | CI (powerdown) |
+| OTA phase margin in reset, worst setting | >= 55 deg | 61.0 | 64.4 | 55.6 | CI (stability) |
+| bias start-up | <= 10 us | 4.05 | 6.68 | 1.85 | CI (startup) |
+| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI (seq) |
+| flow: route violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 3998.4, 0.135 | | | CI (flow) |
+| OTA A0, worst over 0.1-0.5 V out (budget) | >= 70 dB | 65.9 | 75.8 | 48.0 | block (ota) |
+| OTA GBW, slew with its load (budget at ss_cold) | >= 1.5 MHz, 0.5 V/us | 8.7, 1.15 | 6.3, 0.65 | 11.4, 2.12 | block (ota) |
+| OTA supply current (budget 2.8 uA at tt) | - | 3.24 | 1.55 | 7.36 | block (ota) |
+| bias current | - | 0.359 | 0.173 | 0.815 | block (startup) |
+| clock generator: non-overlap gaps | 50 - 150 ns | 86 - 109 | 149 - 175 | 42 - 73 | block (clkgen) |
+| clock generator: sampling skew A/B, order errors | <= 10 ns, 0 | 0.73, 0 | 0.88, 0 | 0.59, 0 | block (clkgen) |
+| clock generator: current clocked, in power-down | <= 0.5 uA, <= 40 nA | 0.44, 1.1 nA | 0.34, 0.4 nA | 0.67, 48.5 nA | block (clkgen) |
+| PD receiver: thresholds rise/fall, hysteresis | - | 0.80/0.50 V, 306 mV | 0.76/0.41 V, 348 mV | 0.84/0.55 V, 288 mV | block (pdrx) |
+
+Not yet measured on the whole circuit: the tone (function_typical; one record at tt put the tone's
+sampling phase at 0 degrees, so that path A sampled only zero crossings, and read 27.0 dB over
+clocks 24 to 63: the bench now puts the tone at 45 degrees), the wake-up from a full-scale burst at
+four release phases, the 20-seed mismatch runs, the image and noise rows (model), the drawn path.
+The record at tt also shows what the first cut leaves to do: with VIN at VREF, path A's +y output
+drifts from 0.314 to 0.282 V over 60 clocks (common mode settling under its loop, review R3), and
+the fs/4 line reads 3.7 mV over clocks 24 to 63.
 
 ## CI time
 
-RESULTS_CI
+Review finding R13: the architecture counts about 30 whole-circuit runs of 220 clocks a CI run,
+which fits 30 minutes on 8 cores only if one run takes 4 minutes or less. Timed here (one ngspice
+thread a run, CPU time, schematic netlists, [spice] options of signoff/veepath.toml):
+
+| run | circuit time | CPU time | s per us |
+|---|---|---|---|
+| whole circuit at tt, 100 us from power-up (scratch deck, impulse stimulus) | 100 us | 12.6 min | 7.6 |
+| record at tt, pulse = 0 and tone runs | 362.5 us | 46.8 min | 7.7 |
+| record at tt, pulse = 0.2 V | 362.5 us | 52 min | 8.6 |
+| record at ss_cold, pulse = 0.2 V | 362.5 us | REC_SS_MIN | REC_SS_RATE |
+| powerdown bench, three corners at 105 C (in CI) | 280 us | 6.5 min each | 1.4 |
+
+So one impulse run of the plan (two 207-clock transients, 2 x 1072.5 us) takes about 5 h at tt
+and REC_SS_IMP h at ss_cold, measured per us on the 64-clock records and scaled; the plan's whole set
+(impulse at three corners and 20 seeds, tone, wakeup at three corners, path bench) is more than
+100 h of CPU, some 15 h on 8 cores, against CI's 120 minutes. CI therefore runs what fits:
+
+| in CI | runs | wall time |
+|---|---|---|
+| make seq (Yosys), make test (pytest) | 1 | under 1 min |
+| ota, stability, startup benches, three corners | 9 | under 1 min |
+| seq bench (Verilator, Icarus) | 1 | under 1 min |
+| flow (ORFS, ihp-sg13g2, NUM_CORES = 2) | 1 | about 1.5 min |
+| powerdown, three corners at 105 C | 3 | about 7 min |
+| whole CI (bash .ci/run on a clean clone, empty HOME, 8 cores shared with four other simulations) | | 516 s |
+
+The impulse, tone, wakeup and path benches are in benches/whole.toml and run by hand
+(`make whole BENCH=impulse CORNER=tt`); their rows stand in signoff/pending with the recorded
+figures. docs/notes/whole-simulation-time.md has the profile and what to try next.
+
+## Recorded runs
+
+The whole circuit on transistors (schematic), benches/record.sp, 64 clocks after READY, by
+
+    signoff sim benches/whole.toml record --corner tt --samples 0 --at pulse=0,0.2 --out build/rec_imp
+    signoff sim benches/whole.toml record_tone --corner tt --samples 0 --at amp=1e-3 --out build/rec_tone
+    python3 model/measure.py impulse --pulsed build/rec_imp/spec/record/tt_pulse_0.2/vout.txt \
+        --unpulsed build/rec_imp/spec/record/tt_pulse_0.0/vout.txt --period 5e-6 \
+        --first-edge 37.505e-6 --lead 0.2e-6 --first 5 --count 59 --pulse 0.2
+
+and the same at ss_cold and ff_hot (--corner, --out build/rec_ss, build/rec_ff). The tone record
+ran before the tone's phase was moved to 45 degrees at the sampling edges (see Results).
 
 ## Layout of the repository
 
