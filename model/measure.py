@@ -12,7 +12,8 @@ sample it. The difference d(n) of the two records removes drift and the fixed fs
       d_p(m) = rho_p^m (alpha_p cos(Om_p m) + beta_p sin(Om_p m)),  Om_p near 2 theta,
     so that r_p = sqrt(rho_p) per clock, g_p = |alpha_p| / pulse (the path's gain read at its
     first sample) and the path's peak gain at fs/4 is g_p / (1 - r_p^2).
-  pole_radius and peak_gain_db are the worse path's; fc_hz is the joint fit's.
+  pole_radius and peak_gain_db are the worse path's (for the radius, a path outside the unit
+  circle is worse than any inside it); fc_hz is the joint fit's.
 
 Tone: the DFT of the samples over a window of whole periods gives the output at the tone and at
 its image fs/2 - f; a run with VIN at VREF gives the fs/4 line, and is subtracted coherently.
@@ -155,8 +156,10 @@ def impulse_figures(d, pulse, fs, first=0):
         out[f"gain_{name}"] = gain
         out[f"peak_gain_db_{name}"] = 20 * math.log10(peak) if math.isfinite(peak) and peak > 0 else math.inf
         peaks.append((peak, radius))
-    # The worse path sets both figures: the lower radius, and the lower peak gain.
-    out["pole_radius"] = min(radius for _, radius in peaks)
+    # The worse path sets both figures. For the radius that is the one outside the unit circle if
+    # either is (a growing path), else the lower one; for the peak gain, the lower one.
+    radii = [radius for _, radius in peaks]
+    out["pole_radius"] = max(radii) if max(radii) > 1 else min(radii)
     worst_peak = min(peak for peak, _ in peaks)
     out["peak_gain_db"] = 20 * math.log10(worst_peak) if worst_peak > 0 else -math.inf
     return out

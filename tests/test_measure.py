@@ -94,6 +94,15 @@ def test_weak_path_in_both_orders(tmp_path, order):
     assert got["peak_gain_db"] == pytest.approx(20 * math.log10(1 / (1 - 0.985 ** 2)), abs=0.1)
 
 
+@pytest.mark.parametrize("order", [(1.0005, 0.9999), (0.9999, 1.0005)])
+def test_growing_path_in_both_orders(tmp_path, order):
+    """A path whose pole lies outside the unit circle is the worse one, whichever path it is: the
+    lower radius of the other path must not hide it."""
+    w = resonator(230, 0.9999, 50e3, 0.2, radii=order)
+    got = run_impulse(tmp_path, w, np.zeros_like(w), 0.2)
+    assert got["pole_radius"] == pytest.approx(1.0005, abs=1e-5)
+
+
 @pytest.mark.parametrize("gains", [(1.0, 0.9), (0.9, 1.0)])
 def test_weak_gain_in_both_orders(tmp_path, gains):
     w = resonator(230, 0.995, 50e3, 0.2, gains=gains)

@@ -61,10 +61,10 @@ beside the rows in signoff/pending and do not meet them.
 
 | row or figure | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| centre frequency, impulse | 49 750 - 50 250 Hz | 50 000.7 | REC_SS_FC | REC_FF_FC | record (59-clock fit) |
-| pole radius, worse path | 0.99 - 1 (stretch 0.998) | 0.99894 (A), B 0.99980 | REC_SS_R | REC_FF_R | record (59-clock fit) |
-| path gain g_A, g_B (R1) | 1.00 +- 0.02 | 0.9994, 0.9993 | REC_SS_G | REC_FF_G | record |
-| peak gain at fs/4, worse path | >= 30 dB | 53.5 | REC_SS_PK | REC_FF_PK | record |
+| centre frequency, impulse | 49 750 - 50 250 Hz | 50 000.7 | REC_SS_FC | 50 046.8 | record (59-clock fit) |
+| pole radius, worse path | 0.99 - 1 (stretch 0.998) | 0.99894 (A), B 0.99980 | REC_SS_R | 0.99753 (B), A 0.99767 | record (59-clock fit) |
+| path gain g_A, g_B (R1) | 1.00 +- 0.02 | 0.9994, 0.9993 | REC_SS_G | 0.9929, 0.9956 | record |
+| peak gain at fs/4, worse path | >= 30 dB | 53.5 | REC_SS_PK | 46.1 | record |
 | active supply current | <= 20 uA (stretch 10) | 14.2 | - | - | record |
 | READY after PD falls, clean start | <= 40 us | 27.5 | - | - | record (one release phase) |
 | power-down current at 105 C | <= 200 nA | 21.2 | 5.7 | 105.5 | CI (powerdown) |

@@ -17,3 +17,8 @@ and PD resets every flop while the supplies rise; and [spice] options carry trto
 chgtol=1e-15 with rshunt=1e13. A 100 us run of the whole circuit at tt then completed, with READY at
 37.5 us, the 6th rising edge after PD fell at 10 us (scratch deck with the impulse bench's stimulus,
 run by signoff sim; 756 s of analysis).
+
+**Still noted.** signoff notes for the powerdown bench that "an operating point converged only by
+ngspice's transient fallback": with every source at zero at t = 0 the DC solution is the all-zero
+state, which the fallback reaches; the latches are then set by PD while the supplies ramp, not left
+to the solver.
