@@ -61,10 +61,10 @@ beside the rows in signoff/pending and do not meet them.
 
 | row or figure | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| centre frequency, impulse | 49 750 - 50 250 Hz | 50 000.7 | REC_SS_FC | 50 046.8 | record (59-clock fit) |
-| pole radius, worse path | 0.99 - 1 (stretch 0.998) | 0.99894 (A), B 0.99980 | REC_SS_R | 0.99753 (B), A 0.99767 | record (59-clock fit) |
-| path gain g_A, g_B (R1) | 1.00 +- 0.02 | 0.9994, 0.9993 | REC_SS_G | 0.9929, 0.9956 | record |
-| peak gain at fs/4, worse path | >= 30 dB | 53.5 | REC_SS_PK | 46.1 | record |
+| centre frequency, impulse | 49 750 - 50 250 Hz | 50 000.7 | 50 000.6 | 50 046.8 | record (59-clock fit) |
+| pole radius, worse path | 0.99 - 1 (stretch 0.998) | 0.99894 (A), B 0.99980 | **1.00052 (A, grows)**, B 0.99990 | 0.99753 (B), A 0.99767 | record (59-clock fit) |
+| path gain g_A, g_B (R1) | 1.00 +- 0.02 | 0.9994, 0.9993 | 0.9996, 0.9999 | 0.9929, 0.9956 | record |
+| peak gain at fs/4, worse path | >= 30 dB | 53.5 | A: none (grows), B 74.2 | 46.1 | record |
 | active supply current | <= 20 uA (stretch 10) | 14.2 | - | - | record |
 | READY after PD falls, clean start | <= 40 us | 27.5 | - | - | record (one release phase) |
 | power-down current at 105 C | <= 200 nA | 21.2 | 5.7 | 105.5 | CI (powerdown) |
@@ -86,7 +86,9 @@ Not yet measured on the whole circuit: the tone (function_typical; one record at
 sampling phase at 0 degrees, so that path A sampled only zero crossings, and read 27.0 dB over
 clocks 24 to 63: the bench now puts the tone at 45 degrees), the wake-up from a full-scale burst at
 four release phases, the 20-seed mismatch runs, the image and noise rows (model), the drawn path.
-The record at tt also shows what the first cut leaves to do: with VIN at VREF, path A's +y output
+The record at ss_cold shows the first cut's worst fault: path A's pole lies outside the unit circle
+(radius 1.00052 from its own samples; path B 0.99990; the joint fit of both paths reads 0.99988 and
+would have hidden it, which is the second review's case 1). The record at tt also shows: with VIN at VREF, path A's +y output
 drifts from 0.314 to 0.282 V over 60 clocks (common mode settling under its loop, review R3), and
 the fs/4 line reads 3.7 mV over clocks 24 to 63.
 
@@ -101,11 +103,11 @@ thread a run, CPU time, schematic netlists, [spice] options of signoff/veepath.t
 | whole circuit at tt, 100 us from power-up (scratch deck, impulse stimulus) | 100 us | 12.6 min | 7.6 |
 | record at tt, pulse = 0 and tone runs | 362.5 us | 46.8 min | 7.7 |
 | record at tt, pulse = 0.2 V | 362.5 us | 52 min | 8.6 |
-| record at ss_cold, pulse = 0.2 V | 362.5 us | REC_SS_MIN | REC_SS_RATE |
+| record at ss_cold, pulse = 0.2 V | 362.5 us | 57 min | 9.4 |
 | powerdown bench, three corners at 105 C (in CI) | 280 us | 6.5 min each | 1.4 |
 
 So one impulse run of the plan (two 207-clock transients, 2 x 1072.5 us) takes about 5 h at tt
-and REC_SS_IMP h at ss_cold, measured per us on the 64-clock records and scaled; the plan's whole set
+and 5.6 h at ss_cold, measured per us on the 64-clock records and scaled; the plan's whole set
 (impulse at three corners and 20 seeds, tone, wakeup at three corners, path bench) is more than
 100 h of CPU, some 15 h on 8 cores, against CI's 120 minutes. CI therefore runs what fits:
 
