@@ -38,28 +38,7 @@ class MeasureError(Exception):
 
 def read_record(path):
     """A two-column text record (time, value) as ngspice's wrdata writes it; strictly parsed."""
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"can't read {path}: {error.strerror}") from None
-    rows = []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if len(words) < 2:
-            raise MeasureError(f"{path}:{number}: not a time and a value: {line.strip()[:60]!r}")
-        try:
-            rows.append((float(words[0]), float(words[1])))
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not numbers: {line.strip()[:60]!r}") from None
-    if len(rows) < 10:
-        raise MeasureError(f"{path}: {len(rows)} rows, too short to be a record")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: holds nan or inf")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    return data
+    return read_table(path, 2)
 
 
 def samples(record, times):
@@ -80,56 +59,41 @@ def clock_samples(record, period, first_edge, lead, first, count):
 
 # ---- impulse ----
 
-def _fit_joint(d):
-    """A r^k cos(theta k + phi) by variable projection over (theta, r); returns theta, r, A."""
+def _damped_cosine(d, starts, lower, upper, what):
+    """Fit d(k) = rad^k (a cos(w k) + b sin(w k)) by variable projection: least squares over
+    (w, rad) from each start, with a and b solved linearly. Returns w, rad, a, b."""
     k = np.arange(len(d))
 
-    def basis(theta, r):
-        env = r ** k
-        return np.column_stack([env * np.cos(theta * k), env * np.sin(theta * k)])
-
-    def residual(x):
-        b = basis(*x)
-        coef = np.linalg.lstsq(b, d, rcond=None)[0]
-        return b @ coef - d
-
-    best = None
-    for theta0 in (math.pi / 2 - 0.02, math.pi / 2, math.pi / 2 + 0.02):
-        for r0 in (0.98, 0.995, 0.999):
-            fit = least_squares(residual, [theta0, r0], bounds=([0.05, 0.5], [math.pi - 0.05, 1.2]),
-                                xtol=1e-14, ftol=1e-14, gtol=1e-14)
-            if best is None or fit.cost < best.cost:
-                best = fit
-    if not best.success:
-        raise MeasureError(f"the joint fit did not converge: {best.message}")
-    theta, r = best.x
-    coef = np.linalg.lstsq(basis(theta, r), d, rcond=None)[0]
-    return theta, r, float(np.hypot(*coef))
-
-
-def _fit_path(d, omega):
-    """rho^m (alpha cos(Om m) + beta sin(Om m)) for one path's samples, rho and Om free (Om starts
-    at twice the joint theta); returns rho, alpha (the envelope at the path's first sample)."""
-    m = np.arange(len(d))
-
-    def basis(rho, om):
-        env = rho ** m
-        return np.column_stack([env * np.cos(om * m), env * np.sin(om * m)])
+    def basis(w, rad):
+        env = rad ** k
+        return np.column_stack([env * np.cos(w * k), env * np.sin(w * k)])
 
     def residual(x):
         b = basis(*x)
         return b @ np.linalg.lstsq(b, d, rcond=None)[0] - d
 
-    best = None
-    for rho0 in (0.95, 0.99, 0.998):
-        fit = least_squares(residual, [rho0, omega], bounds=([0.2, omega - 0.5], [1.5, omega + 0.5]),
-                            xtol=1e-14, ftol=1e-14, gtol=1e-14)
-        if best is None or fit.cost < best.cost:
-            best = fit
+    fits = [least_squares(residual, start, bounds=(lower, upper), xtol=1e-14, ftol=1e-14, gtol=1e-14)
+            for start in starts]
+    best = min(fits, key=lambda fit: fit.cost)
     if not best.success:
-        raise MeasureError(f"a path fit did not converge: {best.message}")
-    rho = float(best.x[0])
-    alpha = float(np.linalg.lstsq(basis(*best.x), d, rcond=None)[0][0])
+        raise MeasureError(f"the {what} fit did not converge: {best.message}")
+    w, rad = best.x
+    a, b = np.linalg.lstsq(basis(w, rad), d, rcond=None)[0]
+    return float(w), float(rad), float(a), float(b)
+
+
+def _fit_joint(d):
+    """A r^k cos(theta k + phi) over all samples; returns theta, r, A."""
+    starts = [(theta, r) for theta in (math.pi / 2 - 0.02, math.pi / 2, math.pi / 2 + 0.02) for r in (0.98, 0.995, 0.999)]
+    theta, r, a, b = _damped_cosine(d, starts, (0.05, 0.5), (math.pi - 0.05, 1.2), "joint")
+    return theta, r, math.hypot(a, b)
+
+
+def _fit_path(d, omega):
+    """rho^m (alpha cos(Om m) + beta sin(Om m)) for one path's samples, Om starting at twice the
+    joint theta; returns rho, alpha (the envelope at the path's first sample)."""
+    starts = [(omega, rho) for rho in (0.95, 0.99, 0.998)]
+    _, rho, alpha, _ = _damped_cosine(d, starts, (omega - 0.5, 0.2), (omega + 0.5, 1.5), "path")
     return rho, alpha
 
 
