@@ -82,15 +82,18 @@ beside the rows in signoff/pending and do not meet them.
 | clock generator: current clocked, in power-down | <= 0.5 uA, <= 40 nA | 0.44, 1.1 nA | 0.34, 0.4 nA | 0.67, 48.5 nA | block (clkgen) |
 | PD receiver: thresholds rise/fall, hysteresis | - | 0.80/0.50 V, 306 mV | 0.76/0.41 V, 348 mV | 0.84/0.55 V, 288 mV | block (pdrx) |
 
-Not yet measured on the whole circuit: the tone (function_typical; one record at tt put the tone's
-sampling phase at 0 degrees, so that path A sampled only zero crossings, and read 27.0 dB over
-clocks 24 to 63: the bench now puts the tone at 45 degrees), the wake-up from a full-scale burst at
-four release phases, the 20-seed mismatch runs, the image and noise rows (model), the drawn path.
-The record at ss_cold shows the first cut's worst fault: path A's pole lies outside the unit circle
+Not yet measured on the whole circuit: the tone bench's 200-clock run (function_typical). A
+64-clock tone record at tt (1 mV at 50 kHz, 45 degrees at the sampling edges) reads 27.0 dB over
+clocks 24 to 63, still building up with both paths alike; at r = 0.999 the same build-up over the
+bench's clocks 120 to 199 would be about 38 dB, an estimate from the record and not a figure of
+the row. Also not yet measured: the wake-up from a full-scale burst at four release phases, the
+20-seed mismatch runs, the image and noise rows (model), the drawn path. Review R5 at tt: moving
+the impulse 0.5 us earlier or later moved the peak gain by -0.008 and +0.076 dB and the centre
+frequency by under 0.001 Hz (records, 64 clocks). The record at ss_cold shows the first cut's worst fault: path A's pole lies outside the unit circle
 (radius 1.00052 from its own samples; path B 0.99990; the joint fit of both paths reads 0.99988 and
-would have hidden it, which is the second review's case 1). The record at tt also shows: with VIN at VREF, path A's +y output
-drifts from 0.314 to 0.282 V over 60 clocks (common mode settling under its loop, review R3), and
-the fs/4 line reads 3.7 mV over clocks 24 to 63.
+would have hidden it, which is the second review's case 1). The record at tt also shows: with VIN
+at VREF, path A's +y output drifts from 0.314 to 0.282 V over 60 clocks (common mode settling under
+its loop, review R3), and the fs/4 line reads 3.7 mV over clocks 24 to 63.
 
 ## CI time
 
@@ -129,13 +132,16 @@ figures. docs/notes/whole-simulation-time.md has the profile and what to try nex
 The whole circuit on transistors (schematic), benches/record.sp, 64 clocks after READY, by
 
     signoff sim benches/whole.toml record --corner tt --samples 0 --at pulse=0,0.2 --out build/rec_imp
-    signoff sim benches/whole.toml record_tone --corner tt --samples 0 --at amp=1e-3 --out build/rec_tone
+    signoff sim benches/whole.toml record_tone --corner tt --samples 0 --at amp=1e-3 --out build/rec_tone45
     python3 model/measure.py impulse --pulsed build/rec_imp/spec/record/tt_pulse_0.2/vout.txt \
         --unpulsed build/rec_imp/spec/record/tt_pulse_0.0/vout.txt --period 5e-6 \
         --first-edge 37.505e-6 --lead 0.2e-6 --first 5 --count 59 --pulse 0.2
 
-and the same at ss_cold and ff_hot (--corner, --out build/rec_ss, build/rec_ff). The tone record
-ran before the tone's phase was moved to 45 degrees at the sampling edges (see Results).
+and the same at ss_cold and ff_hot (--corner, --out build/rec_ss, build/rec_ff); review R5 with
+`--at pulse=0.2 --at tp1=60.75u --at tp2=68.25u` (and 61.75u, 69.25u); the tone read by
+`python3 model/measure.py tone --run build/rec_tone45/spec/record_tone/tt_amp_0.001/vout.txt --idle
+build/rec_imp/spec/record/tt_pulse_0.0/vout.txt --period 5e-6 --first-edge 37.505e-6 --lead 0.2e-6
+--first 24 --count 40 --amp 1e-3 --freq 50e3`.
 
 ## Layout of the repository
 

@@ -11,7 +11,7 @@ or the model; nothing here is extracted yet, and the model is not built yet.
 | R2 | one sign line for both paths makes 45 kHz come out at 55 kHz | vp_clkgen: a Johnson counter whose two flops are the two paths' sign lines sA = not J0, sB = not J1 | tone bench at 45 kHz, own figure at45_image_dbc (<= -30 dBc); clkgen bench order_errors checks the sign table clock by clock | clkgen bench: order_errors = 0 at tt, ss_cold and ff_hot (signoff sim, block; it checks SP/SN and RP/RN against the sign table in clocks 0 to 8); tone bench not run yet (hours a run, README) |
 | R3 | the pair's common mode is not held | vp_sw: switched-capacitor common-mode loop per pair (Ch, Cm, five switches): (P+N)/2 loses 5 % a step, P-N untouched, each side's offset stored on its own Cm | make target of 4 000 clocks; tone bench's fs4_line_mv | not run yet |
 | R4 | a 220-clock record's fs/4 bin reads the gain low | model/measure.py fits A r^n cos(theta n + phi) to pulsed minus unpulsed records, per path and jointly | tests/test_measure.py::test_record_of_r4 (r = 0.998, fc = 50 150 Hz, 2 mV fs/4 line, 20 mV drift) | passes: r within 1e-4, fc within 10 Hz, gain within 0.1 dB (pytest, this commit) |
-| R5 | a pulse aligned to CLK falls across two samples | impulse pulse edges 1.25 us from any CLK edge (benches/impulse.sp, benches/record.sp) | impulse rerun with the pulse moved +-0.5 us | not run yet |
+| R5 | a pulse aligned to CLK falls across two samples | impulse pulse edges 1.25 us from any CLK edge (benches/impulse.sp, benches/record.sp) | impulse rerun with the pulse moved +-0.5 us | records at tt (64 clocks, schematic): peak gain moved -0.008 and +0.076 dB, fc under 0.001 Hz; not run at the other corners |
 | R6 | hold leakage budgeted at the wrong node voltage | vp_sw: Ci bottom-plate switch 0.15/2.5 um (W/L 0.06); virtual-ground reset switch as a T whose middle sits at VREF | path bench at ff_hot, retention over 50 steps at y = +-0.2 and +-0.05 V | not run yet |
 | R7 | wake-up measured at one phase from a clean start | benches/wakeup.sp: PD at a peak of a full-scale burst, release at four CLK phases; residue against a clean wake-up | wakeup bench: t_ready_us, settle_mv, residue_mv | not run yet (four whole-circuit runs of hours each; README); a clean wake-up in the tt record raised READY 27.5 us after PD fell |
 | R8 | raw PD reaches blocks with different thresholds | vp_pdrx, one Schmitt receiver; only PDI/PDIB reach the bias, OTAs, clock generator and sequencer (netlist/veepath.spice) | make target of PD runts | runt runs not built yet; pdrx bench (block): hysteresis 306, 348, 288 mV at tt, ss_cold, ff_hot |
