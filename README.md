@@ -13,7 +13,8 @@ at a node near 0.3 V.
 
 This is a first cut at transistor level (hand-written SPICE on the kit's sg13_lv MOS, cap_cmim and
 rhigh, and a sequencer synthesised onto sg13g2_stdcell). Nothing is drawn yet, and the behavioural
-model is not built yet. What is met and what is not is in the table below and in signoff/pending.
+model has its equations only (model/veepath_model.py), not yet its parameters from block runs.
+What is met and what is not is in the table below and in signoff/pending.
 
 ```
  VIN ──┬──► PATH A (vp_path: 2 x vp_ota, vp_sw, vp_caps) ──┐
@@ -41,21 +42,21 @@ signoff/veepath.toml.
 Set-up, from a clone on this kind of machine (the IHP kit in $PDK_ROOT, ORFS in $FLOW_HOME):
 
     bash .ci/run                                          # everything CI does
-    make test                                             # the tests (pytest of model/measure.py)
-    make seq && signoff sim benches/whole.toml impulse --corner tt --samples 0   # the main job
+    make test                                             # the tests (pytest: model/)
+    make whole BENCH=impulse CORNER=tt                    # the main job
 
 The last command is the impulse bench of the whole circuit at tt; it runs for hours (see "CI time").
 
 ## Results
 
 Every figure is from the schematic (transistor netlists with junction areas and estimated wire
-loads, no layout); none is extracted, and none is from the model (not built yet). Each names the
+loads, no layout); none is extracted, and none is from the model. Each names the
 run that made it.
 
 Runs: "CI" is `signoff run signoff/veepath.toml` (its figures are in build/signoff/veepath/report.json
 after `bash .ci/run`); "block" is `signoff sim signoff/veepath.toml BENCH --samples 0` at the three
 corners; "record" is the whole circuit on transistors in benches/record.sp, one transient a point,
-64 clocks after READY (README, "Recorded runs"), read by model/measure.py. A record is shorter than
+64 clocks after READY (see "Recorded runs"), read by model/measure.py. A record is shorter than
 the bench that a row names (207 clocks for the impulse, 201 for the tone), so its figures stand
 beside the rows in signoff/pending and do not meet them.
 

@@ -10,7 +10,7 @@ or the model; nothing here is extracted yet, and the model is not built yet.
 | R1 | Cs = Ci halves the path gain | netlist/vp_caps.spice: Cs = 20 units, Ci = 10 units (Cs = 2 Ci); top-plate sharing gives +-Cs u/2 | path bench (benches/path.sp, g_p per polarity); impulse gain_a, gain_b | record at tt (whole circuit, 64 clocks, schematic): g_A = 0.9994, g_B = 0.9993; path bench not run yet (about 2 h a corner) |
 | R2 | one sign line for both paths makes 45 kHz come out at 55 kHz | vp_clkgen: a Johnson counter whose two flops are the two paths' sign lines sA = not J0, sB = not J1 | tone bench at 45 kHz, own figure at45_image_dbc (<= -30 dBc); clkgen bench order_errors checks the sign table clock by clock | clkgen bench: order_errors = 0 at tt, ss_cold and ff_hot (signoff sim, block; it checks SP/SN and RP/RN against the sign table in clocks 0 to 8); tone bench not run yet (hours a run, README) |
 | R3 | the pair's common mode is not held | vp_sw: switched-capacitor common-mode loop per pair (Ch, Cm, five switches): (P+N)/2 loses 5 % a step, P-N untouched, each side's offset stored on its own Cm | make target of 4 000 clocks; tone bench's fs4_line_mv | not run yet |
-| R4 | a 220-clock record's fs/4 bin reads the gain low | model/measure.py fits A r^n cos(theta n + phi) to pulsed minus unpulsed records, per path and jointly | tests/test_measure.py::test_record_of_r4 (r = 0.998, fc = 50 150 Hz, 2 mV fs/4 line, 20 mV drift) | passes: r within 1e-4, fc within 10 Hz, gain within 0.1 dB (pytest, this commit) |
+| R4 | a 220-clock record's fs/4 bin reads the gain low | model/measure.py fits A r^n cos(theta n + phi) to pulsed minus unpulsed records, per path and jointly | tests/test_measure.py::test_record_of_r4 (r = 0.998, fc = 50 150 Hz, 2 mV fs/4 line, 20 mV drift) | passes: r within 1e-4, fc within 10 Hz, gain within 0.1 dB (make test, in CI) |
 | R5 | a pulse aligned to CLK falls across two samples | impulse pulse edges 1.25 us from any CLK edge (benches/impulse.sp, benches/record.sp) | impulse rerun with the pulse moved +-0.5 us | records at tt (64 clocks, schematic): peak gain moved -0.008 and +0.076 dB, fc under 0.001 Hz; not run at the other corners |
 | R6 | hold leakage budgeted at the wrong node voltage | vp_sw: Ci bottom-plate switch 0.15/2.5 um (W/L 0.06); virtual-ground reset switch as a T whose middle sits at VREF | path bench at ff_hot, retention over 50 steps at y = +-0.2 and +-0.05 V | not run yet |
 | R7 | wake-up measured at one phase from a clean start | benches/wakeup.sp: PD at a peak of a full-scale burst, release at four CLK phases; residue against a clean wake-up | wakeup bench: t_ready_us, settle_mv, residue_mv | not run yet (four whole-circuit runs of hours each; README); a clean wake-up in the tt record raised READY 27.5 us after PD fell |
