@@ -122,7 +122,7 @@ and 5.6 h at ss_cold, measured per us on the 64-clock records and scaled; the pl
 | seq bench (Verilator, Icarus) | 1 | under 1 min |
 | flow (ORFS, ihp-sg13g2, NUM_CORES = 2) | 1 | about 1.5 min |
 | powerdown, three corners at 105 C | 3 | about 7 min |
-| whole CI (bash .ci/run on a clean clone, empty HOME, 8 cores shared with four other simulations) | | 516 s |
+| whole CI (bash .ci/run on a clean clone, empty HOME, 8 cores) | | 425 to 516 s |
 
 The impulse, tone, wakeup and path benches are in benches/whole.toml and run by hand
 (`make whole BENCH=impulse CORNER=tt`); their rows stand in signoff/pending with the recorded
