@@ -23,13 +23,15 @@ XCG VDDA VSS CLK PDI HOLD RSTA CIA SMA SPA SNA SHA RDA RPA RNA
 XPA VDDA VSS VIN VREFQ VREF VOUT NB PB PDI RSTA CIA SMA SPA SNA SHA RDA RPA RNA vp_path
 XPB VDDA VSS VIN VREFQ VREF VOUT NB PB PDI RSTB CIB SMB SPB SNB SHB RDB RPB RNB vp_path
 * ---- VREF: a charge branch and a quiet branch ----
-* The charge branch (the paths' VREFC) is the pin's own net: it takes the top-plate charge kicks (up to Cs*u/2 = 0.2 pC a clock): 4 pF here plus the 10 kOhm
-* source outside settle a kick in well under 1 us, inside the 5 us idle clock.
+* The charge branch (the paths' VREFC) is the pin's own net: it takes the top-plate charge kicks
+* (up to Cs*u/2 = 0.2 pC a clock); 4 pF here and the 10 kOhm source outside give a time constant of
+* 40 ns, short against the 5 us idle clock.
 XDC0 VREF VSS cap_cmim w=36.5u l=36.5u
 XDC1 VREF VSS cap_cmim w=36.5u l=36.5u
 * VREFQ feeds only the four OTAs' non-inverting inputs (gates: no DC current): a 200 kOhm rhigh and
-* 2 pF filter it (tau = 0.4 us), so a kick on VREFC reaches it 25 times smaller and has died away
-* long before a sampling edge; it does not couple one path into the other (a z^-1 term).
+* 2 pF filter it (tau = 0.4 us), so that a kick on the charge branch reaches the OTA inputs smaller
+* and dies away long before a sampling edge; how much of a path-to-path (z^-1) coupling is left has
+* not been measured yet.
 XRQ1 VREF RQ1 VSS rhigh w=0.5u l=18u b=0
 XRQ2 RQ1 RQ2 VSS rhigh w=0.5u l=18u b=0
 XRQ3 RQ2 RQ3 VSS rhigh w=0.5u l=18u b=0

@@ -1,4 +1,4 @@
-* vp_clkgen: Veepath clock generator (lean version). Hand-written SPICE for IHP SG13G2, on VDDA.
+* vp_clkgen: Veepath clock generator. Hand-written SPICE for IHP SG13G2, on VDDA.
 *
 * State: a two-flop Johnson counter J0 J1 (n = 0..3 is 00 10 11 01), clocked by C0 = CLK and not PD,
 * reset (n = 0) by HR = HOLD or HOLD delayed by G. In a Johnson counter one flop changes a clock, so
@@ -18,7 +18,8 @@
 *   RDA  = /C0 /C1 /Q /HOLD     rises G after CLK falls; falls with CLK rising, before CIA falls
 *   RPA  = RDA sA+, RNA = RDA sA-
 * Both sampling edges (RSTA falling on Q, RSTB falling on QB) come from the same rising CLK edge
-* through the counter and XNOR/XOR; they differ by one inverter (a few ns).
+* through the counter and XNOR/XOR; they differ by one inverter (skew 0.6 to 0.9 ns in the clkgen
+* bench at the three corners, schematic).
 * HOLD: RST = CI = 1 at once, SM = SP = 1 after G (the counter is reset, so sA+ = sB+ = 1), SH, RD,
 * RP, RN = 0 at once. HOLD falls just after a rising CLK edge: RSTA opens at once (A's first sample),
 * CIB opens at once, SMA/SPA open after G (HD), SHA closes after 2G (HD2); the counter is released
@@ -85,8 +86,9 @@ XN4 N2 B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u p
 .ends vpcg_xnor
 
 * delay cell G: inverter, rhigh 4 x 19 um (0.5 um wide, about 205 kOhm at tt) into 0.5 pF
-* cap_cmim, inverter: both edges delayed about 0.69 R C = 70 ns at tt (gaps 83 to 106 ns with the
-* gates around it; rhigh and the cap move it about x1.45 at ss_cold and x0.6 at ff_hot)
+* cap_cmim, inverter: both edges delayed about 0.69 R C = 70 ns at tt. The clkgen bench (schematic)
+* read gaps of 86 to 109 ns at tt, 149 to 175 at ss_cold and 42 to 73 at ff_hot: rhigh's sheet
+* and tc1 and the cap corner move it more than the 50 to 150 ns budget allows (signoff/pending)
 .subckt vpcg_dly A Y VDD VSS
 XI1 A N1 VDD VSS vpcg_inv
 XR1 N1 R1 VSS rhigh w=0.5u l=19u b=0
