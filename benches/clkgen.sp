@@ -17,11 +17,14 @@ VHOLD holds 0 pwl(0 {vdd} 21.001u {vdd} 21.011u 0 62.502u 0 62.512u {vdd})
 RHOLD holds hold 1k
 VPD pds 0 pwl(0 0 62.5u 0 62.51u {vdd})
 RPD pds pd 1k
+* READY rises mid-phase 2 of clock n = 4 (43.5u) and falls with PD: CKS must stop in between
+VRDY rdys 0 pwl(0 0 43.5u 0 43.51u {vdd} 62.5u {vdd} 62.51u 0)
+RRDY rdys ready 1k
 * pin and wire capacitance at the three inputs
 CPCLK clk 0 100f
 CPHOLD hold 0 100f
 CPPD pd 0 100f
-XDUT vdda 0 clk pd hold rsta cia sma spa sna sha rda rpa rna rstb cib smb spb snb shb rdb rpb rnb cks vp_clkgen
+XDUT vdda 0 clk pd hold ready rsta cia sma spa sna sha rda rpa rna rstb cib smb spb snb shb rdb rpb rnb cks vp_clkgen
 CCKS cks 0 40f
 CL1 rsta 0 40f
 CL2 cia 0 40f
@@ -41,13 +44,8 @@ CL15 shb 0 40f
 CL16 rdb 0 40f
 CL17 rpb 0 40f
 CL18 rnb 0 40f
-* 10 TOhm from every node to ground (0.13 pA a node): without it the sg13g2 MOS stop with 'timestep
-* too small' at an input edge (docs/notes/clkgen-timestep.md)
-.option rshunt=1e13
-* the sequencer helper's fix for the same symptom (docs/notes/seq-ngspice-timestep.md)
-.option trtol=1 vntol=1e-5 chgtol=1e-15
 .control
-save vdda clk hold pd i(vdd) rsta cia sma spa sna sha rda rpa rna rstb cib smb spb snb shb rdb rpb rnb
+save vdda clk hold pd ready cks i(vdd) rsta cia sma spa sna sha rda rpa rna rstb cib smb spb snb shb rdb rpb rnb
 tran 5n 78u 0 5n
 let vh = v(vdda)[0]/2
 let t_rel = 21u
@@ -415,6 +413,22 @@ echo "gap_max_ns = $&gmax"
 echo "skew_ns = $&skew"
 echo "iavg_ua = $&iavg_ua"
 echo "ipd_na = $&ipd_na"
+* CKS: rising edges while READY is low (clocks 0..4 after HOLD release), then none until PD
+let ck = v(cks) gt vh
+let up = ck[1,length(ck)-1] - ck[0,length(ck)-2]
+let tt = time[1,length(time)-1]
+let e1 = (up gt 0.5)*(tt gt 20.9u)*(tt lt 43.5u)
+let cks_run = mean(e1)*length(e1)
+let e2 = (up gt 0.5)*(tt gt 44u)*(tt lt 62.5u)
+let cks_stopped = mean(e2)*length(e2)
+echo "cks_edges_awake = $&cks_run"
+echo "cks_edges_ready = $&cks_stopped"
+if cks_run <> 5
+  let nerr = nerr + 1
+end
+if cks_stopped > 0
+  let nerr = nerr + 1
+end
 echo "order_errors = $&nerr"
 .endc
 .end

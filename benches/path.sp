@@ -30,7 +30,7 @@ XDC VREF 0 cap_cmim w=51.6u l=51.6u
 
 XRX VDDA 0 PD PDI PDIB vp_pdrx
 XBI VDDA 0 PDI NB PB vp_bias
-XCG VDDA 0 CLK PDI HOLD RSTA CIA SMA SPA SNA SHA RDA RPA RNA
+XCG VDDA 0 CLK PDI HOLD 0 RSTA CIA SMA SPA SNA SHA RDA RPA RNA
 + RSTB CIB SMB SPB SNB SHB RDB RPB RNB CKS vp_clkgen
 CCKS CKS 0 5f
 XP VDDA 0 VIN VREFQ VREF VOUT NB PB PDI RSTA CIA SMA SPA SNA SHA RDA RPA RNA vp_path

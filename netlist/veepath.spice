@@ -17,7 +17,7 @@ XBI VDDA VSS PDI NB PB vp_bias
 * generator's gated clock CKS ----
 XSQ VDDD VSS CKS PDI HOLD READY vp_seq
 * ---- clock generator: phases of both paths ----
-XCG VDDA VSS CLK PDI HOLD RSTA CIA SMA SPA SNA SHA RDA RPA RNA
+XCG VDDA VSS CLK PDI HOLD READY RSTA CIA SMA SPA SNA SHA RDA RPA RNA
 + RSTB CIB SMB SPB SNB SHB RDB RPB RNB CKS vp_clkgen
 * ---- the two paths; their output commutators share VOUT ----
 XPA VDDA VSS VIN VREFQ VREF VOUT NB PB PDI RSTA CIA SMA SPA SNA SHA RDA RPA RNA vp_path
@@ -32,10 +32,7 @@ XDC1 VREF VSS cap_cmim w=36.5u l=36.5u
 * 2 pF filter it (tau = 0.4 us), so that a kick on the charge branch reaches the OTA inputs smaller
 * and dies away long before a sampling edge; how much of a path-to-path (z^-1) coupling is left has
 * not been measured yet.
-XRQ1 VREF RQ1 VSS rhigh w=0.5u l=18u b=0
-XRQ2 RQ1 RQ2 VSS rhigh w=0.5u l=18u b=0
-XRQ3 RQ2 RQ3 VSS rhigh w=0.5u l=18u b=0
-XRQ4 RQ3 VREFQ VSS rhigh w=0.5u l=18u b=0
+XRQ VREF VREFQ VSS rhigh w=0.5u l=72u b=0
 XDQ0 VREFQ VSS cap_cmim w=36.5u l=36.5u
 * ---- estimated wire loads of the top-level nets ----
 CWVIN VIN VSS 20f
@@ -45,4 +42,25 @@ CWVRC VREF VSS 20f
 CWNB NB VSS 10f
 CWPB PB VSS 10f
 CWPDI PDI VSS 10f
+CWCKS CKS VSS 5f
+CWHOLD HOLD VSS 5f
+* phase lines, clock generator to the switches of either path (about 80 um of Metal2 each)
+CWRSTA RSTA VSS 10f
+CWCIA CIA VSS 10f
+CWSMA SMA VSS 10f
+CWSPA SPA VSS 10f
+CWSNA SNA VSS 10f
+CWSHA SHA VSS 10f
+CWRDA RDA VSS 10f
+CWRPA RPA VSS 10f
+CWRNA RNA VSS 10f
+CWRSTB RSTB VSS 10f
+CWCIB CIB VSS 10f
+CWSMB SMB VSS 10f
+CWSPB SPB VSS 10f
+CWSNB SNB VSS 10f
+CWSHB SHB VSS 10f
+CWRDB RDB VSS 10f
+CWRPB RPB VSS 10f
+CWRNB RNB VSS 10f
 .ends veepath

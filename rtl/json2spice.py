@@ -13,6 +13,8 @@ import json
 import re
 import sys
 
+WIRE_LOAD = "2f"
+
 
 def kit_ports(path):
     """Port order of each .subckt in the kit's cell SPICE, continuation lines included."""
@@ -71,6 +73,7 @@ def main(argv):
     lines = [f"* {top}: written by rtl/json2spice.py from Yosys's netlist; do not edit",
              f"* cells: sg13g2_stdcell by name (their SPICE is supplied apart); VDD pins on {vdd}",
              f".subckt {top} {' '.join(sub_ports)}"]
+    wired = set()
     # Instances are numbered X1, X2, ... in order of cell type, then of Yosys's name.
     for num, (cname, c) in enumerate(sorted(mod["cells"].items(), key=lambda kv: (kv[1]["type"], kv[0])), 1):
         ctype = c["type"]
@@ -94,6 +97,9 @@ def main(argv):
         if extra:
             sys.exit(f"json2spice: {ctype} has no pins {sorted(extra)} in the kit's SPICE")
         lines.append(f"{inst} {' '.join(order)} {ctype}")
+        wired.update(n for n in order if n not in (vdd, vss) and not n.startswith("nc_"))
+    lines.append("* estimated wire loads: a few cells in a row, under 20 um a net")
+    lines += [f"CW_{n} {n} {vss} {WIRE_LOAD}" for n in sorted(wired)]
     lines.append(f".ends {top}")
     with open(out, "w") as f:
         f.write("\n".join(lines) + "\n")
