@@ -1,22 +1,143 @@
-Design review: cases found by reading the plan
-==============================================
+Design review
+=============
 
-Cases from the second review of the plan that held for it, in the project's own words. Each names
-the run or test that shows it handled; the first review's findings R1 to R13 are in docs/review.md.
+Findings of the reviews of the plan (R1 to R13, and case 1 of the second reading) and of the first
+circuit (V1 to V9), each with its failing case, severity, fix and the run that covers it. Figures
+come from the schematic (transistor netlists with estimated wire loads, no layout) unless a row
+says otherwise; none is extracted and none comes from the model, which is not built yet. "Not run
+yet" means exactly that.
 
-1. The impulse bench excited one path only
-------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 40
 
-A one-clock pulse spans one rising CLK edge, so only the path that samples at that edge takes it;
-the other path gives zeros. A fit of A r^n cos(theta n + phi) to the whole record then reads the
-excited path's radius and gain, and a weak or even dead second path passes the pole-radius,
-centre-frequency and peak-gain rows.
-
-Handled: the impulse bench's pulse spans two rising CLK edges (edges 5 and 6 after READY, each
-pulse edge 1.25 us from any CLK edge), so both paths sample it. model/measure.py fits the
-frequency jointly over all samples, and the radius and gain of each path on its own samples (the
-even and the odd clocks), and prints the worse path's radius and peak gain, with both paths'
-figures beside them (radius_a, radius_b, gain_a, gain_b). The model's impulse is read by the same
-script. Tests: tests/test_measure.py, test_weak_path_in_both_orders (a path losing 3 % a step,
-radius 0.985, in either path: pole_radius reads 0.985), test_weak_gain_in_both_orders and
-test_dead_path_fails_the_radius.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - R1
+     - Cs = Ci halves the path gain: 28 dB peak at r = 0.99
+     - serious
+     - Cs = 20 units, Ci = 10 units (vp_caps); top plates share charge, +-Cs u/2
+     - 64-clock record at tt: g_A = 0.9994, g_B = 0.9993. Path bench not run yet
+   * - R2
+     - one sign line for both paths turns 45 kHz into 55 kHz
+     - serious
+     - sign lines sA = not J0, sB = not J1 from the Johnson counter (vp_clkgen)
+     - clkgen bench checks SP/SN and RP/RN clock by clock: order_errors = 0 at tt, ss_cold,
+       ff_hot (first flops). The 45 kHz tone (tone45 in benches/whole.toml) not run yet
+   * - R3
+     - the pair's common mode walks out of range in a few thousand clocks
+     - serious
+     - switched-capacitor common-mode loop per pair (vp_sw)
+     - tone bench prints fs4_line_mv (see V1 row). The 4 000-clock run not built yet
+   * - R4
+     - a 220-clock record's fs/4 bin reads the gain low
+     - serious
+     - measure.py fits A r^n cos(theta n + phi) to pulsed minus unpulsed samples
+     - test_record_of_r4 (r = 0.998, fc = 50 150 Hz, 2 mV line, 20 mV drift) passes in CI
+   * - R5
+     - a pulse aligned to CLK falls across two samples
+     - moderate
+     - pulse edges 1.25 us from any CLK edge
+     - records at tt, pulse moved +-0.5 us: -0.008 and +0.076 dB, fc under 0.001 Hz. Other corners
+       not run yet
+   * - R6
+     - hold leakage budgeted at the wrong node voltage
+     - serious
+     - Ci hold switch 0.15/2.5 um, T reset switch with its middle at VREF
+     - path bench at ff_hot not run yet (see V7)
+   * - R7
+     - wake-up measured at one phase from a clean start
+     - moderate
+     - wakeup bench: PD at a burst peak, four release phases, residue_mv
+     - not run yet
+   * - R8
+     - a PD runt reaches the bias but not the sequencer
+     - serious
+     - one Schmitt receiver vp_pdrx feeds every block
+     - pdrx bench: hysteresis 306, 348, 288 mV at tt, ss_cold, ff_hot. Runt runs not built yet
+       (see V9)
+   * - R9
+     - no power-on reset: a counter may lock up
+     - moderate
+     - PD high while the supplies ramp; every sequencer state reaches reset or the terminal count
+     - make seq-check: failures = 0 from 2 485 random start states, unknown_outputs = 0. Every
+       whole-circuit bench ramps the supplies with PD high
+   * - R10
+     - one deck a path draws the same mismatch twice
+     - serious
+     - both paths are instances of one deck
+     - image bench not built yet
+   * - R11
+     - bias spread without rhigh's tc1
+     - serious
+     - OTAs sized at ss_cold
+     - startup bench: 0.359, 0.173, 0.815 uA at tt, ss_cold, ff_hot; ota bench settle_err
+       7.5e-4 at ss_cold
+   * - R12
+     - model agreement tighter than the leak terms
+     - moderate
+     - mu from 50-step retention, coupling term in the model
+     - model not built yet
+   * - R13
+     - CI time not budgeted
+     - serious
+     - README, "CI time"
+     - see V1
+   * - case 1
+     - the impulse excites one path, so a dead path passes
+     - serious
+     - pulse over two rising edges; measure.py fits each path's radius and gain and prints the
+       worse
+     - test_weak_path_in_both_orders, test_weak_gain_in_both_orders,
+       test_dead_path_fails_the_radius pass in CI
+   * - V1
+     - a 207-clock run costs 2 to 2.5 h of CPU, so no whole-circuit row runs in CI
+     - serious
+     - long benches at reltol 1e-3 (tolerance study), KLU, sequencer clock stopped after READY,
+       fewer rhigh instances; tone and idle runs side by side in one command bench
+     - TONE_RESULT
+   * - V2
+     - the logic's state depends on the time step
+     - serious
+     - C2MOS flops with no D-to-Q window; chgtol 1e-15 and trtol 1 kept for the kit's cells
+     - doc/notes/logic-default-tolerances.md: clkgen bench order_errors = 0 under the tight and
+       the long-run options; READY at 37.5 us in the whole macro under both. TOL_RESULT
+   * - V3
+     - a common-mode drift reads as a pole outside the unit circle; Ch at 0 V after HOLD
+     - serious
+     - not mended yet
+     - not run yet
+   * - V4
+     - logic nets carry no wire loads
+     - moderate
+     - estimated loads on every clock-generator and sequencer net and on the phase lines
+     - in the netlists (vp_clkgen, rtl/json2spice.py, veepath)
+   * - V5
+     - two review tables, two doc folders, summary headers
+     - minor
+     - this one table; doc/notes/; vp_clkgen rewritten without a header
+     - the other netlists still open with summary headers
+   * - V6
+     - in HOLD the T-switch middles tie the OTA outputs to VREF
+     - serious
+     - not mended yet
+     - not run yet
+   * - V7
+     - the Ci hold switch sits in the integrator loop but no bench holds it
+     - serious
+     - not mended yet
+     - not run yet
+   * - V8
+     - PD released while CLK is high gives READY at the 5th or 6th edge
+     - moderate
+     - PD is taken by the clock generator only while CLK is low (latch PDL), so CKS and C0 start
+       on a full rising edge
+     - release phases in the wakeup bench not run yet
+   * - V9
+     - PDI drives about 1 pF, not 60 fF
+     - moderate
+     - not mended yet
+     - not run yet

@@ -19,7 +19,7 @@
 * OTA's offset across it. The Ci bottom plate floats at VREF - y in the idle clock (down to 0.1 V),
 * so its switch sees Vgs = -0.1 V: it is long and narrow (W/L = 0.06), sized to the plan's estimate of
 * 60 pA at ff_hot; that figure is not measured here, and long lv NMOS leak more on this kit than
-* short ones (docs/notes/clkgen-nmos-leakage.md; signoff/pending, hold-switch).
+* short ones (doc/notes/clkgen-nmos-leakage.md; signoff/pending, hold-switch).
 *
 * Common-mode loop (R3), capacitors and switches only: in phase 2 Ch_P and Ch_N take OUT_P and OUT_N;
 * in the idle clock the shared top CMT of Cm_P and Cm_N sits at VREF while the bottoms (on the reset

@@ -9,7 +9,7 @@ with "timestep too small" at node clk some tens of us in, at a CLK edge.
 
 **Cause.** Many latches (the clock generator's flops, the sequencer's kit flops) give the DC
 problem several solutions, and with ngspice's default truncation-error control a step may
-straddle a clock edge (docs/notes/seq-ngspice-timestep.md).
+straddle a clock edge (doc/notes/seq-ngspice-timestep.md).
 
 **Fix.** Every whole-circuit deck ramps VDDA and VDDD from 0 in 2 us with PD high, as the datasheet
 asks of the user (the macro has no power-on reset), so the operating point is the all-zero state
