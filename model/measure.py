@@ -6,7 +6,8 @@ which is w(n) of the architecture. The same functions read the model's own recor
 
 Impulse (review findings R4 and the two-path case): the bench runs the whole circuit twice with one
 mismatch draw, with and without an input pulse that spans two rising CLK edges, so that both paths
-sample it. The difference d(n) of the two records removes drift and the fixed fs/4 line. Then:
+sample it. The difference d(n) of the two records removes drift and the fixed fs/4 line; what the
+pulse does to the pairs' common mode is left, and each fit carries a term for it. Then:
   - jointly, d(n) = A r^k cos(theta k + phi), k = n - n0: fc = theta fs / (2 pi);
   - per path p (the samples of one parity, m = their own count from n0):
       d_p(m) = rho_p^m (alpha_p cos(Om_p m) + beta_p sin(Om_p m)),  Om_p near 2 theta,
@@ -59,14 +60,18 @@ def clock_samples(record, period, first_edge, lead, first, count):
 
 # ---- impulse ----
 
-def _damped_cosine(d, starts, lower, upper, what):
-    """Fit d(k) = rad^k (a cos(w k) + b sin(w k)) by variable projection: least squares over
-    (w, rad) from each start, with a and b solved linearly. Returns w, rad, a, b."""
+def _damped_cosine(d, starts, lower, upper, what, extra=None):
+    """Fit d(k) = rad^k (a cos(w k) + b sin(w k)) + baseline by variable projection: least
+    squares over (w, rad, *q) from each start, with a, b and the baseline's weights solved
+    linearly. extra(k, *q) gives the baseline's columns. Returns w, rad, a, b."""
     k = np.arange(len(d))
 
-    def basis(w, rad):
+    def basis(w, rad, *q):
         env = rad ** k
-        return np.column_stack([env * np.cos(w * k), env * np.sin(w * k)])
+        columns = [env * np.cos(w * k), env * np.sin(w * k)]
+        if extra is not None:
+            columns += extra(k, *q)
+        return np.column_stack(columns)
 
     def residual(x):
         b = basis(*x)
@@ -77,23 +82,38 @@ def _damped_cosine(d, starts, lower, upper, what):
     best = min(fits, key=lambda fit: fit.cost)
     if not best.success:
         raise MeasureError(f"the {what} fit did not converge: {best.message}")
-    w, rad = best.x
-    a, b = np.linalg.lstsq(basis(w, rad), d, rcond=None)[0]
-    return float(w), float(rad), float(a), float(b)
+    coefficients = np.linalg.lstsq(basis(*best.x), d, rcond=None)[0]
+    return float(best.x[0]), float(best.x[1]), float(coefficients[0]), float(coefficients[1])
+
+
+# The pulse also moves each pair's common mode, which VOUT carries with no commutation sign: in the
+# difference record it is a slow term, settling through the common-mode loop, beside the resonance
+# (review V3). Each fit carries it, so that it is not read as a pole.
+
+def _joint_baseline(k):
+    """An offset and a slope for each path's samples (even and odd k)."""
+    even = (k % 2 == 0).astype(float)
+    return [even, 1 - even, even * k, (1 - even) * k]
+
+
+def _path_baseline(k, q):
+    """An offset and a term settling by q a sample (the common-mode loop's own response)."""
+    return [np.ones(len(k)), q ** k]
 
 
 def _fit_joint(d):
     """A r^k cos(theta k + phi) over all samples; returns theta, r, A."""
     starts = [(theta, r) for theta in (math.pi / 2 - 0.02, math.pi / 2, math.pi / 2 + 0.02) for r in (0.98, 0.995, 0.999)]
-    theta, r, a, b = _damped_cosine(d, starts, (0.05, 0.5), (math.pi - 0.05, 1.2), "joint")
+    theta, r, a, b = _damped_cosine(d, starts, (0.05, 0.5), (math.pi - 0.05, 1.2), "joint", _joint_baseline)
     return theta, r, math.hypot(a, b)
 
 
 def _fit_path(d, omega):
     """rho^m (alpha cos(Om m) + beta sin(Om m)) for one path's samples, Om starting at twice the
     joint theta; returns rho, alpha (the envelope at the path's first sample)."""
-    starts = [(omega, rho) for rho in (0.95, 0.99, 0.998)]
-    _, rho, alpha, _ = _damped_cosine(d, starts, (omega - 0.5, 0.2), (omega + 0.5, 1.5), "path")
+    starts = [(omega, rho, q) for rho in (0.95, 0.99, 0.998) for q in (0.8, 0.95)]
+    _, rho, alpha, _ = _damped_cosine(d, starts, (omega - 0.5, 0.2, 0.0), (omega + 0.5, 1.5, 0.999),
+                                      "path", _path_baseline)
     return rho, alpha
 
 
@@ -115,10 +135,13 @@ def impulse_figures(d, pulse, fs, first=0):
         rho, alpha = _fit_path(d[parity::2], (2 * theta) % (2 * math.pi))
         radius = math.sqrt(rho)
         gain = abs(alpha / pulse)
-        peak = gain / (1 - rho) if rho < 1 else math.inf
+        # A path that does not decay has no steady peak; it is given the gain that its own
+        # samples build up, so that a dead path (gain near 0) can't pass on an endless resonance.
+        count = len(d[parity::2])
+        peak = gain / (1 - rho) if rho < 1 else gain * (count if rho == 1 else (rho ** count - 1) / (rho - 1))
         out[f"radius_{name}"] = radius
         out[f"gain_{name}"] = gain
-        out[f"peak_gain_db_{name}"] = 20 * math.log10(peak) if math.isfinite(peak) and peak > 0 else math.inf
+        out[f"peak_gain_db_{name}"] = 20 * math.log10(peak) if peak > 0 else -math.inf
         peaks.append((peak, radius))
     # The worse path sets both figures. For the radius that is the one outside the unit circle if
     # either is (a growing path), else the lower one; for the peak gain, the lower one.
@@ -247,7 +270,8 @@ def main(argv=None):
     imp.add_argument("--pulse", type=float, required=True, help="input pulse amplitude, V")
     ton = sub.add_parser("tone", parents=[common])
     ton.add_argument("--run", required=True, help="record with the tone on VIN")
-    ton.add_argument("--idle", required=True, help="record with VIN at VREF")
+    ton.add_argument("--idle", help="record with VIN at VREF, subtracted (needed at fs/4, where the "
+                     "P/N offset line lies)")
     ton.add_argument("--amp", type=float, required=True, help="tone amplitude, V")
     ton.add_argument("--freq", type=float, required=True, help="tone frequency, Hz")
     ton.add_argument("--prefix", default="", help="prefix of the printed names")
@@ -272,10 +296,15 @@ def main(argv=None):
             d = clock_samples(read_record(args.pulsed), *window) - clock_samples(read_record(args.unpulsed), *window)
             _print(impulse_figures(d, args.pulse, fs, args.first))
         else:
-            idle = clock_samples(read_record(args.idle), *window)
-            x = clock_samples(read_record(args.run), *window) - idle
-            figures = tone_figures(x, args.amp, args.freq, fs)
-            figures["fs4_line_mv"] = 1e3 * abs(tone_line(idle, fs / 4, fs))
+            x = clock_samples(read_record(args.run), *window)
+            if args.idle:
+                idle = clock_samples(read_record(args.idle), *window)
+                figures = tone_figures(x - idle, args.amp, args.freq, fs)
+                figures["fs4_line_mv"] = 1e3 * abs(tone_line(idle, fs / 4, fs))
+            elif abs(args.freq - fs / 4) < 1e-6 * fs:
+                raise MeasureError("a tone at fs/4 needs the idle record: the offset line lies there")
+            else:
+                figures = tone_figures(x, args.amp, args.freq, fs)
             _print(figures, args.prefix)
     except MeasureError as error:
         print(f"measure.py: error: {error}", file=sys.stderr)

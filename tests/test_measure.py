@@ -103,6 +103,21 @@ def test_growing_path_in_both_orders(tmp_path, order):
     assert got["pole_radius"] == pytest.approx(1.0005, abs=1e-5)
 
 
+@pytest.mark.parametrize("drifts", [(-0.2e-3, -2.7e-3), (-2.7e-3, -0.2e-3)])
+def test_common_mode_drift_is_not_a_pole(tmp_path, drifts):
+    """Review V3: the pulse moves each pair's common mode, which VOUT carries with no commutation
+    sign; it settles at 5 % a step. A radius of 0.9999 must not read as a growing path over the
+    records' 59 clocks (the fit without a common-mode term read 1.0017 here)."""
+    w = resonator(230, 0.9999, 50e3, 0.2)
+    for parity, drift in enumerate(drifts):
+        m = np.arange(len(w[parity::2]))
+        w[parity::2] += drift * (1 - 0.95 ** np.maximum(m - 3, 0)) * (m >= 3)
+    got = run_impulse(tmp_path, w, np.zeros_like(w), 0.2, count=59)
+    assert got["radius_a"] == pytest.approx(0.9999, abs=2e-5)
+    assert got["radius_b"] == pytest.approx(0.9999, abs=2e-5)
+    assert got["pole_radius"] < 1
+
+
 @pytest.mark.parametrize("gains", [(1.0, 0.9), (0.9, 1.0)])
 def test_weak_gain_in_both_orders(tmp_path, gains):
     w = resonator(230, 0.995, 50e3, 0.2, gains=gains)
@@ -171,6 +186,34 @@ def test_cli_fails_on_bad_input(tmp_path, bad):
     good = write_record(tmp_path / "good.txt", w)
     done = _cli(*IMPULSE, "--pulsed", good, "--unpulsed", CASES / bad)
     assert done.returncode == 2 and not done.stdout
+
+
+TONE = ["tone", "--period", T, "--first-edge", EDGE0, "--lead", LEAD, "--first", 120, "--count", 80, "--amp", 1e-3]
+
+
+def test_cli_tone_off_fs4_needs_no_idle(tmp_path):
+    n = np.arange(200)
+    line = 0.004 * np.cos(np.pi / 2 * n + 0.3)
+    x = 0.3 + 0.05 * np.cos(2 * math.pi * 45e3 * n / FS) + 0.0005 * np.cos(2 * math.pi * 55e3 * n / FS) + line
+    done = _cli(*TONE, "--freq", 45e3, "--run", write_record(tmp_path / "t.txt", x))
+    assert done.returncode == 0, done.stderr
+    names = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(names["gain_db"]) == pytest.approx(20 * math.log10(50), abs=1e-6)
+    assert float(names["image_dbc"]) == pytest.approx(-40.0, abs=1e-6)
+
+
+def test_cli_tone_at_fs4_subtracts_the_idle_line(tmp_path):
+    n = np.arange(200)
+    line = 0.004 * np.cos(np.pi / 2 * n + 0.3)
+    tone = 0.05 * np.cos(np.pi / 2 * n + 1.0)
+    run = write_record(tmp_path / "t.txt", 0.3 + tone + line)
+    idle = write_record(tmp_path / "i.txt", 0.3 + line)
+    done = _cli(*TONE, "--freq", 50e3, "--run", run, "--idle", idle)
+    assert done.returncode == 0, done.stderr
+    names = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(names["gain_db"]) == pytest.approx(20 * math.log10(50), abs=1e-6)
+    assert float(names["fs4_line_mv"]) == pytest.approx(4.0, abs=1e-6)
+    assert _cli(*TONE, "--freq", 50e3, "--run", run).returncode == 2
 
 
 def test_cli_fails_when_samples_lie_outside(tmp_path):
