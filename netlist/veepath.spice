@@ -1,15 +1,6 @@
-* veepath: the top of the Veepath macro, an integrating two-path (I2P) switched-capacitor bandpass
-* resonator at fs/4 ("Low-Voltage Switched-Capacitor Resonators", Keskin, Moon, Temes, section 6):
-* H(z) = z^-1 / (1 + z^-2), 50 kHz from a 200 kHz clock, single-ended output at 0.3 V.
-* Hand-written SPICE; its leaves are vp_pdrx, vp_bias, vp_clkgen, vp_seq (stdcells), vp_path's
-* vp_ota, vp_sw and vp_caps. No ideal element stands in or between the blocks; the wires between
-* them carry estimated loads (C to VSS, marked).
-*
-* Ports: VDDA VDDD VSS CLK PD VIN VREF VOUT READY (architecture, "Ports of veepath").
-*   PD must be high while the supplies ramp: the macro has no power-on reset.
-*   VDDD feeds the wake-up sequencer only, so its leakage is reported apart.
 .subckt veepath VDDA VDDD VSS CLK PD VIN VREF VOUT READY
 * ---- PD receiver: the only place that reads the PD pin (review R8) ----
+* PD must be high while the supplies ramp: there is no power-on reset inside
 XRX VDDA VSS PD PDI PDIB vp_pdrx
 * ---- bias: one beta multiplier for the four OTAs ----
 XBI VDDA VSS PDI NB PB vp_bias

@@ -1,21 +1,3 @@
-* vp_bias: beta-multiplier (constant-gm) bias of Veepath, with start-up and power-down.
-* Hand-written SPICE for IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos, rhigh).
-*
-* Core:  MN1 (unit, diode, NB) and MN2 (K = 8 units, source on R) in weak inversion, PMOS mirror
-*        MP1 (diode, PB) / MP2 forcing equal branch currents:  Ib = n Ut ln(K) / R.
-*        n Ut ln 8 is about 72 mV at tt, so R = 200 kOhm gives Ib about 0.35 uA a branch.
-*        R is rhigh (tc1 -2300 ppm/K): Ib moves x0.54 at ss_cold and x2.05 at ff_hot; the OTAs
-*        are sized for the low end. Total at tt: 2 Ib + start-up pull-up (0.1 uA), under 1 uA.
-* Outputs: PB = gate of the PMOS reference (unit 2u/2u, carries Ib; the OTAs mirror it),
-*          NB = gate of the NMOS reference (unit 2u/2u, carries Ib).
-* Start-up: a long PMOS (gate PD) pulls node S up while NB is low; S turns on MSK, which draws
-*        current from the PMOS diode (PB) into the NMOS diode (NB). When the loop carries current,
-*        MSC (a 4-unit NMOS mirror of NB) out-pulls the pull-up (about 0.1 uA) and S falls to
-*        VSS: the kicker is off in the running state, and cannot stay off in the zero state.
-* Power-down (PD = 1): NB clamped to VSS, PB clamped to VDDA, start-up pull-up off (its gate is
-*        PD) and S clamped to VSS: no path carries more than leakage.
-*
-* Ports: VDDA VSS PD NB PB
 .subckt vp_bias VDDA VSS PD NB PB
 * ---- PD inverse ----
 XMIP pdb PD VDDA VDDA sg13_lv_pmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -33,7 +15,8 @@ XMN2 nd NB nr VSS sg13_lv_nmos w=2u l=2u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6
 * 140 nA at ff_hot with VDDA across it
 XMPR PB PD nd VDDA sg13_lv_pmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 Cwnd nd VSS 2f   $ estimated wire load
-* R: rhigh 0.5u wide, 4 bars of 17u in series: about 4 x 37 squares x 1360 = 200 kOhm at tt
+* R: rhigh 0.5u wide, 4 bars of 17u in series: about 4 x 37 squares x 1360 = 200 kOhm at tt.
+* Ib = n Ut ln 8 / R is about 0.35 uA at tt, x0.54 at ss_cold and x2.05 at ff_hot (rhigh's tc1).
 XR1 nr r1 VSS rhigh w=0.5u l=17u b=0
 XR2 r1 r2 VSS rhigh w=0.5u l=17u b=0
 XR3 r2 r3 VSS rhigh w=0.5u l=17u b=0

@@ -1,21 +1,6 @@
-* vp_caps: the cap_cmim arrays of one Veepath path (I2P resonator, "Low-Voltage Switched-Capacitor
-* Resonators", section 6). Hand-written SPICE for IHP SG13G2.
-*
-* Unit: cap_cmim 8.16 um x 8.16 um = 66.6 um2, about 101 fF (1.5 fF/um2 plus 0.04 fF/um edge).
-* Every unit is its own instance so that each draws its own mismatch (the kit's cmim mismatch is
-* 1 %/sqrt(area/um2): 0.12 % a unit, 0.04 % for Ci, 3-sigma Cs/Ci ratio error about 0.15 %).
-* Units are laid as a common-centroid array with a ring of dummies when the path is drawn; the
-* dummies are not in this schematic yet.
-* Plate order of cap_cmim: PLUS is the top plate, MINUS the bottom plate. Bottom plates go to the
-* virtual grounds (VG) or VSS; top plates go to OTA outputs, VIN or the VREF charge branch.
-*
-* Ports:
-*   CIT_P CIB_P CIT_N CIB_N   integrating caps Ci, top (OTA output) and bottom (switched to VG)
-*   CST_P CSB_P CST_N CSB_N   input caps Cs, top (VIN / VREFC / shared) and bottom (VG)
-*   CMT CMB_P CMB_N           common-mode correction caps Cm: shared top, bottoms on the VGs
-*   CHT_P CHT_N               common-mode hold caps Ch: tops switched to the OTA outputs
-*   VSS                       bottom of Ch
 .subckt vp_caps CIT_P CIB_P CIT_N CIB_N CST_P CSB_P CST_N CSB_N CMT CMB_P CMB_N CHT_P CHT_N VSS
+* unit: cap_cmim 8.16 x 8.16 um, about 101 fF, each its own instance so that each draws its own
+* mismatch; PLUS is the top plate. The drawn array's dummies are not in this schematic.
 * Ci of the +y integrator: 10 units = 1.0 pF
 XCIP0 CIT_P CIB_P cap_cmim w=8.16u l=8.16u
 XCIP1 CIT_P CIB_P cap_cmim w=8.16u l=8.16u

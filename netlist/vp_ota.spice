@@ -1,21 +1,3 @@
-* vp_ota: two-stage Miller OTA of Veepath, used four times (two per path).
-* Hand-written SPICE for IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rhigh).
-*
-* Stage 1: PMOS input pair (input common mode 0.3 V) with its own n-well at the tail node, NMOS
-*          mirror load. Stage 2: NMOS common source with a PMOS current-source load.
-* Bias:    PB from vp_bias (gate of its PMOS mirror reference, unit 2u/2u carrying Ib); the tail is
-*          2 units (2 Ib) and the second-stage load 6 units (6 Ib): 8 Ib = 2.8 uA at tt (Ib 0.35 uA).
-*          Ib moves x0.54 at ss_cold and x2.05 at ff_hot (rhigh tc1), so the OTA is sized at ss_cold.
-*          NB is not used by this topology (its NMOS devices are self-biased); it stays in the
-*          port list so that the path wires one bias bus.
-* Compensation: Miller cap Cc with a nulling resistor Rz in rhigh. In weak inversion gm6 ~ Ib/(n Ut)
-*          and Ib ~ n Ut ln K / R(rhigh), so 1/gm6 tracks Rz over corners and the left-half-plane
-*          zero 1/(Cc (Rz - 1/gm6)) follows the output pole gm6/CL.
-* Power-down: PD = 1 opens the series switch from PB and pulls this OTA's own PMOS gate line (pbi)
-*          to VDDA; the first-stage output X is pulled to VSS so the output NMOS is off too. One
-*          OTA in power-down never disturbs the shared PB of the other three.
-*
-* Ports: VDDA VSS INP INN OUT NB PB PD
 .subckt vp_ota VDDA VSS INP INN OUT NB PB PD
 * ---- PD inverse (long channels: few nA of leakage at ff_hot) ----
 XMIP pdb PD VDDA VDDA sg13_lv_pmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u

@@ -1,11 +1,5 @@
-* vp_path: one path of the Veepath I2P resonator: a pseudo-differential pair of integrators (+y on
-* the P side, -y on the N side), each a vp_ota with its Ci, sharing the input capacitors and the
-* common-mode loop of vp_sw. Hand-written SPICE; the leaves are vp_ota, vp_sw and vp_caps.
-* Until the path is drawn, the wires between its blocks carry estimated loads (C to VSS, marked).
-*
-* VREFQ is the quiet VREF branch (OTA non-inverting inputs only); VREFC is the charge branch (top
-* plates, T-switch middles, the common-mode loop). Phases as in vp_sw.
 .subckt vp_path VDDA VSS VIN VREFQ VREFC VOUT NB PB PD RST CI SM SP SN SH RD RP RN
+* VREFQ: OTA inputs only; VREFC: top plates, T-switch middles, common-mode loop
 XOP VDDA VSS VREFQ VG_P OUT_P NB PB PD vp_ota
 XON VDDA VSS VREFQ VG_N OUT_N NB PB PD vp_ota
 XSW VSS VIN VREFC VOUT RST CI SM SP SN SH RD RP RN

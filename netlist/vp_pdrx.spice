@@ -1,16 +1,5 @@
-* vp_pdrx: Schmitt receiver for the PD pin of Veepath (1 = sleep), on VDDA. Hand-written SPICE,
-* IHP SG13G2. PDI = PD buffered (same polarity), PDIB its inverse; each drives about 60 fF (bias,
-* four OTAs, clock generator, sequencer inputs). Only PDI/PDIB reach the blocks, so a runt on the
-* pin is seen by all of them alike or by none.
-*
-* Classic six-device Schmitt stage (output SO = !PD): the feedback NMOS MN3 (gate SO, drain VDDA)
-* lifts the source of MN1 while SO is high, so the input must rise further before MN1 pulls SO
-* down (VT+); the feedback PMOS MP3 (gate SO, drain VSS) does the same for the falling input (VT-).
-* Leakage, ff 1.32 V 105 C, read on this kit: lv NMOS off-leakage is least at minimum L (1.1 nA at
-* 0.15-0.3u/0.13u, 10 nA at l = 1u); lv PMOS off-leakage falls with L (0.1-0.2 nA at l >= 1u).
-* So NMOS are 0.13u long and doubled in series where a lone device would stand off with the full
-* supply across it; PMOS are 1-2u long.
 .subckt vp_pdrx VDDA VSS PD PDI PDIB
+* NMOS 0.13u long and doubled in series, PMOS 1u long: the lv devices' least off-leakage at ff_hot
 * pull-down stack, each half a series pair of 0.13u devices (one 0.13u NMOS leaks 1.1 nA at ff_hot)
 XMN1A SO PD n1a VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMN1B n1a PD nm VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u

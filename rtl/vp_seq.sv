@@ -1,24 +1,8 @@
-// vp_seq: wake-up sequencer of Veepath.
-//
-// PDI is the buffered PD (1 = sleep), asynchronous to CLK (200 kHz). PDI high resets every flop at
-// once, asynchronously: READY low, HOLD high. Its release is synchronised in two flops (s1, s2:
-// asynchronous assert, synchronous release), then a two-bit count runs, and READY and HOLD release
-// (READY 1, HOLD 0) on the 6th rising CLK edge after PDI falls, 25 to 30 us after release:
-//   edge 1: s1 = 1   edge 2: s2 = 1   edges 3, 4, 5: cnt = 1, 2, 3   edge 6: READY = 1, HOLD = 0
-// PDI high again at any time restarts it. If PDI falls inside s1's aperture at an edge, s1 takes it
-// at that edge or the next (s2 waits out a metastable s1): READY then comes 25 or 30 us after the
-// fall, still inside the window. s1 is the only flop whose D changes as PDI falls.
-//
-// No lock-up: the macro has no power-on reset (PD must be high while the supplies ramp), so every
-// one of the 64 states must lead somewhere safe. With PDI high every state goes to the reset state at
-// once. With PDI low each bit only moves towards the terminal count: s1 is set on the next edge, s2
-// follows s1, the count only clears while s2 is low and otherwise counts up and saturates at 3, and
-// READY is sticky (it only leaves 1 through PDI). So from any state, including illegal ones such as
-// READY = HOLD = 1 or a count running while s2 is low, the terminal count (READY 1, HOLD 0) is
-// reached by the 6th edge and kept; HOLD is complementary to READY from the first edge on.
-//
-// Six flops. HOLD and READY each come straight from their own flop (no logic after them, no glitch);
-// the kit has no flop set by a reset pin, so synthesis takes HOLD from the Q_N pin of a reset flop.
+// Wake-up sequencer of Veepath: READY and HOLD release on the 6th rising CLK edge after PDI falls.
+
+// PDI resets every flop at once (READY 0, HOLD 1); its release is synchronised in s1 and s2, then
+// cnt counts to 3. PD must be high while the supplies ramp, as there is no power-on reset, and no
+// state locks up: with PDI low every bit only moves towards the terminal count, which READY keeps.
 module vp_seq (
     input  logic CLK,   // 200 kHz clock
     input  logic PDI,   // buffered power-down, 1 = sleep, asynchronous
