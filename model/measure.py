@@ -28,7 +28,7 @@ import math
 import sys
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize_scalar
 
 
 class MeasureError(Exception):
@@ -60,18 +60,18 @@ def clock_samples(record, period, first_edge, lead, first, count):
 
 # ---- impulse ----
 
-def _damped_cosine(d, starts, lower, upper, what, extra=None):
+def _damped_cosine(d, starts, lower, upper, what, extra=None, strict=True):
     """Fit d(k) = rad^k (a cos(w k) + b sin(w k)) + baseline by variable projection: least
-    squares over (w, rad, *q) from each start, with a, b and the baseline's weights solved
-    linearly. extra(k, *q) gives the baseline's columns. Returns w, rad, a, b."""
+    squares over (w, rad) from each start, with a, b and the baseline's weights solved linearly;
+    extra(k) gives the baseline's columns. Returns w, rad, a, b and the residual's sum of squares;
+    a fit that does not converge is an error, unless strict is False (a scan that only compares
+    costs)."""
     k = np.arange(len(d))
+    columns = extra(k) if extra is not None else []
 
-    def basis(w, rad, *q):
+    def basis(w, rad):
         env = rad ** k
-        columns = [env * np.cos(w * k), env * np.sin(w * k)]
-        if extra is not None:
-            columns += extra(k, *q)
-        return np.column_stack(columns)
+        return np.column_stack([env * np.cos(w * k), env * np.sin(w * k)] + columns)
 
     def residual(x):
         b = basis(*x)
@@ -80,14 +80,15 @@ def _damped_cosine(d, starts, lower, upper, what, extra=None):
     fits = [least_squares(residual, start, bounds=(lower, upper), xtol=1e-14, ftol=1e-14, gtol=1e-14)
             for start in starts]
     best = min(fits, key=lambda fit: fit.cost)
-    if not best.success:
+    if strict and not best.success:
         raise MeasureError(f"the {what} fit did not converge: {best.message}")
     coefficients = np.linalg.lstsq(basis(*best.x), d, rcond=None)[0]
-    return float(best.x[0]), float(best.x[1]), float(coefficients[0]), float(coefficients[1])
+    w, rad = best.x
+    return float(w), float(rad), float(coefficients[0]), float(coefficients[1]), 2 * float(best.cost)
 
 
 # The pulse also moves each pair's common mode, which VOUT carries with no commutation sign: in the
-# difference record it is a slow term, settling through the common-mode loop, beside the resonance
+# difference record it is a slow term beside the resonance, settling through the common-mode loop
 # (review V3). Each fit carries it, so that it is not read as a pole.
 
 def _joint_baseline(k):
@@ -96,24 +97,33 @@ def _joint_baseline(k):
     return [even, 1 - even, even * k, (1 - even) * k]
 
 
-def _path_baseline(k, q):
-    """An offset and a term settling by q a sample (the common-mode loop's own response)."""
-    return [np.ones(len(k)), q ** k]
-
-
 def _fit_joint(d):
     """A r^k cos(theta k + phi) over all samples; returns theta, r, A."""
     starts = [(theta, r) for theta in (math.pi / 2 - 0.02, math.pi / 2, math.pi / 2 + 0.02) for r in (0.98, 0.995, 0.999)]
-    theta, r, a, b = _damped_cosine(d, starts, (0.05, 0.5), (math.pi - 0.05, 1.2), "joint", _joint_baseline)
+    theta, r, a, b, _ = _damped_cosine(d, starts, (0.05, 0.5), (math.pi - 0.05, 1.2), "joint", _joint_baseline)
     return theta, r, math.hypot(a, b)
 
 
 def _fit_path(d, omega):
-    """rho^m (alpha cos(Om m) + beta sin(Om m)) for one path's samples, Om starting at twice the
-    joint theta; returns rho, alpha (the envelope at the path's first sample)."""
-    starts = [(omega, rho, q) for rho in (0.95, 0.99, 0.998) for q in (0.8, 0.95)]
-    _, rho, alpha, _ = _damped_cosine(d, starts, (omega - 0.5, 0.2, 0.0), (omega + 0.5, 1.5, 0.999),
-                                      "path", _path_baseline)
+    """rho^m (alpha cos(Om m) + beta sin(Om m)) + c + e q^m for one path's samples, Om starting at
+    twice the joint theta; returns rho, alpha (the envelope at the path's first sample).
+
+    The settling factor q of the common-mode term is scanned on a grid and refined, with the rest
+    fitted at each q: near q = 1 the term is almost the offset, so q itself is poorly defined, but
+    the pole is not."""
+    starts = [(omega, rho) for rho in (0.95, 0.99, 0.998)]
+    bounds = ((omega - 0.5, 0.2), (omega + 0.5, 1.5))
+
+    def fit(q, strict=False):
+        return _damped_cosine(d, starts, *bounds, "path", lambda k: [np.ones(len(k)), q ** k], strict)
+
+    grid = np.linspace(0.0, 0.995, 25)
+    costs = [fit(q)[4] for q in grid]
+    i = int(np.argmin(costs))
+    refined = minimize_scalar(lambda q: fit(q)[4], bounds=(grid[max(i - 1, 0)], grid[min(i + 1, len(grid) - 1)]),
+                              method="bounded", options={"xatol": 1e-6})
+    q = refined.x if refined.success and refined.fun <= costs[i] else grid[i]
+    _, rho, alpha, _, _ = fit(q, strict=True)
     return rho, alpha
 
 
