@@ -15,10 +15,12 @@ XMP2 SO PD pm VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMP3 VSS SO pm VDDA sg13_lv_pmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * estimated wire load
 CW1 SO VSS 2f
-* output buffers: PDI = !SO, PDIB = !PDI, 60 fF each in a few ns at ss_cold
-XP4 PDI SO VDDA VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XN4A PDI SO n4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XN4B n4 SO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* PDI = !SO drives about 1 pF (bias start-up gates, OTAs, clock generator, sequencer): wide, so that
+* it swings rail to rail in a few ns at every corner (pdrx bench)
+XP4 PDI SO VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XN4A PDI SO n4 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
+XN4B n4 SO VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
+* PDIB = !PDI, a small load
 XP5 PDIB PDI VDDA VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XN5A PDIB PDI n5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XN5B n5 PDI VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
