@@ -24,7 +24,9 @@ RRDY rdys ready 1k
 CPCLK clk 0 100f
 CPHOLD hold 0 100f
 CPPD pd 0 100f
-XDUT vdda 0 clk pd hold ready rsta cia sma spa sna sha rda rpa rna rstb cib smb spb snb shb rdb rpb rnb cks vp_clkgen
+XDUT vdda 0 clk pd hold ready rsta cia tma sma spa sna sha rda rpa rna rstb cib tmb smb spb snb shb rdb rpb rnb cks vp_clkgen
+CL19 tma 0 40f
+CL20 tmb 0 40f
 CCKS cks 0 40f
 CL1 rsta 0 40f
 CL2 cia 0 40f
@@ -45,7 +47,7 @@ CL16 rdb 0 40f
 CL17 rpb 0 40f
 CL18 rnb 0 40f
 .control
-save vdda clk hold pd ready cks i(vdd) rsta cia sma spa sna sha rda rpa rna rstb cib smb spb snb shb rdb rpb rnb
+save vdda clk hold pd ready cks i(vdd) rsta cia tma tmb sma spa sna sha rda rpa rna rstb cib smb spb snb shb rdb rpb rnb
 tran 5n 78u 0 5n
 let vh = v(vdda)[0]/2
 let t_rel = 21u
@@ -313,6 +315,9 @@ foreach k 0 1 2 3 4 5 6 7 8
         let ob[8] = l8
         let ob = floor(ob/(2*vh) + 0.5)
         let bad = 9*mean(abs(ob - ex))
+        * TM follows CI outside HOLD
+        meas tran l9 find v(tm$p) at=$&ts
+        let bad = bad + abs(floor(l9/(2*vh) + 0.5) - act)
         if bad > 0
           echo "clock $k phase $ph path $p: levels differ from the table"
           echo "expected $&ex"
@@ -324,7 +329,7 @@ foreach k 0 1 2 3 4 5 6 7 8
   end
 end
 
-* ---- HOLD state (before release, and in power-down): RST CI SM SP = 1, the rest 0 ----
+* ---- HOLD state (before release, and in power-down): RST CI SM SP = 1, the rest (TM too) 0 ----
 foreach ts 18u 69u 77u
   foreach p a b
     meas tran l0 find v(rst$p) at=$ts
@@ -354,6 +359,8 @@ foreach ts 18u 69u 77u
     let ex[2] = 1
     let ex[3] = 1
     let bad = 9*mean(abs(ob - ex))
+    meas tran l9 find v(tm$p) at=$ts
+    let bad = bad + floor(l9/(2*vh) + 0.5)
     if bad > 0
       echo "HOLD state at $ts path $p differs"
       let nerr = nerr + bad
@@ -361,8 +368,8 @@ foreach ts 18u 69u 77u
   end
 end
 
-* ---- switches that must never be closed together, over the whole run (HOLD entry included);
-* CI with RST only outside HOLD (from 200 ns after its release to PD). CI rising and SM/SP/SN
+* ---- switches that must never be closed together, over the whole run (HOLD entry included; TM
+* with RST never, so that no OTA drives the VREF pin); CI with RST only outside HOLD (from 200 ns after its release to PD). CI rising and SM/SP/SN
 * falling are one and the same step of the schedule, so they are not checked as a pair ----
 let win = (time gt 21.2u) * (time lt 62.5u)
 foreach p a b
@@ -375,7 +382,8 @@ foreach p a b
   let rd = v(rd$p) gt vh
   let rp = v(rp$p) gt vh
   let rn = v(rn$p) gt vh
-  let ov = vector(12)
+  let tm = v(tm$p) gt vh
+  let ov = vector(13)
   let ov[0] = vecmax(sp*sn)
   let ov[1] = vecmax(sh*sm)
   let ov[2] = vecmax(sh*sp)
@@ -388,8 +396,9 @@ foreach p a b
   let ov[9] = vecmax(sm*rd)
   let ov[10] = vecmax(sm*(rp + rn))
   let ov[11] = vecmax(win*ci*rst)
+  let ov[12] = vecmax(tm*rst)
   if vecmax(ov) > 0
-    echo "path $p: forbidden overlap (sp.sn sh.sm sh.sp sh.sn sh.rd sh.rst rp.rn rst.rd rst.rprn sm.rd sm.rprn ci.rst): $&ov"
+    echo "path $p: forbidden overlap (sp.sn sh.sm sh.sp sh.sn sh.rd sh.rst rp.rn rst.rd rst.rprn sm.rd sm.rprn ci.rst tm.rst): $&ov"
     let nerr = nerr + 1
   end
 end

@@ -30,13 +30,14 @@ XDC VREF 0 cap_cmim w=51.6u l=51.6u
 
 XRX VDDA 0 PD PDI PDIB vp_pdrx
 XBI VDDA 0 PDI NB PB vp_bias
-XCG VDDA 0 CLK PDI HOLD 0 RSTA CIA SMA SPA SNA SHA RDA RPA RNA
-+ RSTB CIB SMB SPB SNB SHB RDB RPB RNB CKS vp_clkgen
+XCG VDDA 0 CLK PDI HOLD 0 RSTA CIA TMA SMA SPA SNA SHA RDA RPA RNA
++ RSTB CIB TMB SMB SPB SNB SHB RDB RPB RNB CKS vp_clkgen
 CCKS CKS 0 5f
-XP VDDA 0 VIN VREFQ VREF VOUT NB PB PDI RSTA CIA SMA SPA SNA SHA RDA RPA RNA vp_path
+XP VDDA 0 VIN VREFQ VREF VOUT NB PB PDI RSTA CIA TMA SMA SPA SNA SHA RDA RPA RNA vp_path
 * path B's gate loads on its phase lines, and B's share of NB/PB (two OTAs' gates)
 CRSTB RSTB 0 8f
 CCIB CIB 0 3f
+CTMB TMB 0 1f
 CSMB SMB 0 2f
 CSPB SPB 0 6f
 CSNB SNB 0 6f

@@ -8,11 +8,11 @@ XBI VDDA VSS PDI NB PB vp_bias
 * generator's gated clock CKS ----
 XSQ VDDD VSS CKS PDI HOLD READY vp_seq
 * ---- clock generator: phases of both paths ----
-XCG VDDA VSS CLK PDI HOLD READY RSTA CIA SMA SPA SNA SHA RDA RPA RNA
-+ RSTB CIB SMB SPB SNB SHB RDB RPB RNB CKS vp_clkgen
+XCG VDDA VSS CLK PDI HOLD READY RSTA CIA TMA SMA SPA SNA SHA RDA RPA RNA
++ RSTB CIB TMB SMB SPB SNB SHB RDB RPB RNB CKS vp_clkgen
 * ---- the two paths; their output commutators share VOUT ----
-XPA VDDA VSS VIN VREFQ VREF VOUT NB PB PDI RSTA CIA SMA SPA SNA SHA RDA RPA RNA vp_path
-XPB VDDA VSS VIN VREFQ VREF VOUT NB PB PDI RSTB CIB SMB SPB SNB SHB RDB RPB RNB vp_path
+XPA VDDA VSS VIN VREFQ VREF VOUT NB PB PDI RSTA CIA TMA SMA SPA SNA SHA RDA RPA RNA vp_path
+XPB VDDA VSS VIN VREFQ VREF VOUT NB PB PDI RSTB CIB TMB SMB SPB SNB SHB RDB RPB RNB vp_path
 * ---- VREF: a charge branch and a quiet branch ----
 * The charge branch (the paths' VREFC) is the pin's own net: it takes the top-plate charge kicks
 * (up to Cs*u/2 = 0.2 pC a clock); 4 pF here and the 10 kOhm source outside give a time constant of
@@ -38,6 +38,7 @@ CWHOLD HOLD VSS 5f
 * phase lines, clock generator to the switches of either path (about 80 um of Metal2 each)
 CWRSTA RSTA VSS 10f
 CWCIA CIA VSS 10f
+CWTMA TMA VSS 10f
 CWSMA SMA VSS 10f
 CWSPA SPA VSS 10f
 CWSNA SNA VSS 10f
@@ -47,6 +48,7 @@ CWRPA RPA VSS 10f
 CWRNA RNA VSS 10f
 CWRSTB RSTB VSS 10f
 CWCIB CIB VSS 10f
+CWTMB TMB VSS 10f
 CWSMB SMB VSS 10f
 CWSPB SPB VSS 10f
 CWSNB SNB VSS 10f

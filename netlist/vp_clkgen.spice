@@ -112,7 +112,8 @@ CW3 S VSS 0.5f
 CW4 QB VSS 1f
 .ends vpcg_dffr
 
-.subckt vp_clkgen VDDA VSS CLK PD HOLD READY RSTA CIA SMA SPA SNA SHA RDA RPA RNA RSTB CIB SMB SPB SNB SHB RDB RPB RNB CKS
+.subckt vp_clkgen VDDA VSS CLK PD HOLD READY RSTA CIA TMA SMA SPA SNA SHA RDA RPA RNA
++ RSTB CIB TMB SMB SPB SNB SHB RDB RPB RNB CKS
 * CLOCK INPUT AND GATING
 * C0 = CLK and not PD; PD is released only while CLK is low (PDL), so C0 and CKS start on a full
 * rising edge whatever the release phase, and are stopped at once by PD
@@ -153,6 +154,9 @@ XA1 Q Q1 XRA VDDA VSS vpcg_nand2
 XA2 XRA HOLDB RSTA VDDA VSS vpcg_nand2
 XA3 QB QB1 XCA VDDA VSS vpcg_nand2
 XA4 XCA HOLDB CIA VDDA VSS vpcg_nand2
+* TM = CI but not in HOLD, and never with RST: the T-switch middle is tied to VREF only while the
+* path is active (RST in the gate keeps the two apart at HOLD's edges too)
+XA4T XCA HOLD RSTA TMA VDDA VSS vpcg_nor3
 XA5 Q1 Q2 XSA VDDA VSS vpcg_nand2
 XA6 XSA HDB SMA VDDA VSS vpcg_nand2
 XA7 SMA J0B XPA VDDA VSS vpcg_nand2
@@ -173,6 +177,7 @@ XB1 QB QB1 XRB VDDA VSS vpcg_nand2
 XB2 XRB HOLDB RSTB VDDA VSS vpcg_nand2
 XB3 Q Q1 XCB VDDA VSS vpcg_nand2
 XB4 XCB HOLDB CIB VDDA VSS vpcg_nand2
+XB4T XCB HOLD RSTB TMB VDDA VSS vpcg_nor3
 XB5 QB1 QB2 XSB VDDA VSS vpcg_nand2
 XB6 XSB HDB SMB VDDA VSS vpcg_nand2
 XB7 SMB J1B XPB VDDA VSS vpcg_nand2

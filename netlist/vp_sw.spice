@@ -1,15 +1,15 @@
-.subckt vp_sw VSS VIN VREFC VOUT RST CI SM SP SN SH RD RP RN
+.subckt vp_sw VSS VIN VREFC VOUT RST CI TM SM SP SN SH RD RP RN
 + OUT_P VG_P CIB_P CST_P OUT_N VG_N CIB_N CST_N CMT CHT_P CHT_N
 
 * ---- unity-gain reset, T-switches (wide: the OTA drives 2.2 pF through them in reset) ----
-* the T's middle sits at VREF while CI is high, so the inner device holds the virtual ground with
-* only the OTA's offset across it
+* the T's middle sits at VREF while TM is high (CI but not HOLD), so the inner device holds the
+* virtual ground with only the OTA's offset across it; in HOLD it floats, so no OTA drives the VREF pin
 XMRP1 OUT_P RST MRP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMRP2 MRP RST VG_P VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMRP3 MRP CI VREFC VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMRP3 MRP TM VREFC VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMRN1 OUT_N RST MRN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMRN2 MRN RST VG_N VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMRN3 MRN CI VREFC VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMRN3 MRN TM VREFC VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * ---- Ci bottom-plate (hold) switches: long and narrow for leakage (R6) ----
 XMCP CIB_P CI VG_P VSS sg13_lv_nmos w=0.15u l=2.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
