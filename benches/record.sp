@@ -8,12 +8,21 @@
 
 .param tclk=5u tedge0=37.5u nclk=64
 .param pulse=0 amp=0 freq=50k
+* loose = 1: reltol and vntol at ngspice's defaults in place of the configuration's tight ones, for
+* the tolerance study (doc/notes/long-run-options.md)
+.param loose=0
+.csparam loose={loose}
 .param tp1={tedge0+4*tclk+3.75u} tp2={tedge0+6*tclk+1.25u}
 
 * supplies ramp in 2 us with PD high (no power-on reset inside)
 VDDA VDDA 0 PWL(0 0 2u {vdd})
 VDDD VDDD 0 PWL(0 0 2u {vdd})
-VCLK CLKS 0 PULSE(0 {vdd} 2.5u 10n 10n {tclk/2-10n} {tclk})
+* CLK: 200 kHz, 10 ns edges drawn as ten 1 ns segments, which keeps each time step inside an edge
+* to 1 ns (doc/notes/long-run-options.md)
+VCLK CLKS 0 PWL(0 0 2.5u 0 2501n {0.1*vdd} 2502n {0.2*vdd} 2503n {0.3*vdd} 2504n {0.4*vdd} 2505n
++ {0.5*vdd} 2506n {0.6*vdd} 2507n {0.7*vdd} 2508n {0.8*vdd} 2509n {0.9*vdd} 2510n {1*vdd} 5u {vdd}
++ 5001n {0.9*vdd} 5002n {0.8*vdd} 5003n {0.7*vdd} 5004n {0.6*vdd} 5005n {0.5*vdd} 5006n {0.4*vdd}
++ 5007n {0.3*vdd} 5008n {0.2*vdd} 5009n {0.1*vdd} 5010n {0*vdd} 7.5u 0) r=2.5u
 RCLK CLKS CLK 1k
 VPD PDS 0 PWL(0 0 2u {vdd} 10u {vdd} 10.01u 0)
 RPD PDS PD 1k
@@ -32,9 +41,13 @@ XMNX VOUT NXG NXC 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd
 XCNX NXC 0 cap_cmim w=11.5u l=11.5u
 CRDY READY 0 5f
 
+.option klu
 .save v(vout) v(ready) vdda#branch vddd#branch
 .tran 20n {tedge0+(nclk+1)*tclk} 0 50n
 .control
+if loose > 0.5
+  option reltol=1e-3 vntol=1e-6
+end
 run
 wrdata vout.txt v(vout)
 meas tran t_ready when v(ready)=0.5 rise=1
@@ -43,4 +56,5 @@ meas tran ia avg vdda#branch from=87.5u to=347.5u
 meas tran id avg vddd#branch from=87.5u to=347.5u
 let idd_ua = -(ia + id) * 1e6
 print ready_us idd_ua
+rusage cputime
 .endc

@@ -1,0 +1,52 @@
+#!/usr/bin/env bash
+# Runs one whole-circuit deck several times side by side, one ngspice thread each, then measures.
+# usage: benches/whole.sh DECK NAME[:PARAM=VALUE,...] ... -- MEASURE COMMAND
+# Each NAME gets its own folder under $SIGNOFF_DIR with the deck, its .param changes and its log;
+# $SIGNOFF_DIR/NAME/vout.txt is what the deck writes. The measure command runs in the project root.
+set -euo pipefail
+deck=$1; shift
+runs=()
+while [ $# -gt 0 ] && [ "$1" != "--" ]; do runs+=("$1"); shift; done
+[ "${1:-}" = "--" ] || { echo "whole.sh: no measure command after --" >&2; exit 2; }
+shift
+root=$PWD
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${PDK_ROOT:?}"
+
+pids=()
+for run in "${runs[@]}"; do
+  name=${run%%:*}
+  dir=$SIGNOFF_DIR/$name
+  mkdir -p "$dir"
+  {
+    echo "set num_threads=1"
+    echo "set ng_nomodcheck"
+    for model in psp103 psp103_nqs r3_cmc mosvar; do
+      echo "osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi"
+    done
+  } > "$dir/.spiceinit"
+  {
+    head -n 1 "$deck"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    tail -n +2 "$deck" | sed "s|\$ROOT|$root|g"
+    if [ "$run" != "$name" ]; then
+      echo "${run#*:}" | tr ',' '\n' | sed 's/^/.param /'
+    fi
+  } > "$dir/run.sp"
+  (cd "$dir" && exec ngspice -b run.sp > run.log 2>&1) &
+  pids+=($!)
+done
+
+status=0
+for i in "${!pids[@]}"; do
+  name=${runs[$i]%%:*}
+  if ! wait "${pids[$i]}"; then
+    echo "whole.sh: ngspice failed in $name" >&2; status=1
+  elif grep -qiE 'timestep too small|error' "$SIGNOFF_DIR/$name/run.log"; then
+    grep -iE 'timestep too small|error' "$SIGNOFF_DIR/$name/run.log" | head -3 >&2; status=1
+  elif [ ! -s "$SIGNOFF_DIR/$name/vout.txt" ]; then
+    echo "whole.sh: $name wrote no vout.txt" >&2; status=1
+  fi
+done
+[ $status -eq 0 ] || exit $status
+exec "$@"
