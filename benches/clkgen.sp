@@ -24,9 +24,11 @@ RRDY rdys ready 1k
 CPCLK clk 0 100f
 CPHOLD hold 0 100f
 CPPD pd 0 100f
-XDUT vdda 0 clk pd hold ready rsta cia tma sma spa sna sha rda rpa rna rstb cib tmb smb spb snb shb rdb rpb rnb cks vp_clkgen
+XDUT vdda 0 clk pd hold ready rsta cia tma sma spa sna sha rda cha rpa rna rstb cib tmb smb spb snb shb rdb chb rpb rnb cks vp_clkgen
 CL19 tma 0 40f
 CL20 tmb 0 40f
+CL21 cha 0 40f
+CL22 chb 0 40f
 CCKS cks 0 40f
 CL1 rsta 0 40f
 CL2 cia 0 40f
@@ -47,7 +49,7 @@ CL16 rdb 0 40f
 CL17 rpb 0 40f
 CL18 rnb 0 40f
 .control
-save vdda clk hold pd ready cks i(vdd) rsta cia tma tmb sma spa sna sha rda rpa rna rstb cib smb spb snb shb rdb rpb rnb
+save vdda clk hold pd ready cks i(vdd) rsta cia tma tmb cha chb sma spa sna sha rda rpa rna rstb cib smb spb snb shb rdb rpb rnb
 tran 5n 78u 0 5n
 let vh = v(vdda)[0]/2
 let t_rel = 21u
@@ -315,9 +317,11 @@ foreach k 0 1 2 3 4 5 6 7 8
         let ob[8] = l8
         let ob = floor(ob/(2*vh) + 0.5)
         let bad = 9*mean(abs(ob - ex))
-        * TM follows CI outside HOLD
+        * TM follows CI and CH follows RD outside HOLD
         meas tran l9 find v(tm$p) at=$&ts
         let bad = bad + abs(floor(l9/(2*vh) + 0.5) - act)
+        meas tran l10 find v(ch$p) at=$&ts
+        let bad = bad + abs(floor(l10/(2*vh) + 0.5) - ex[6])
         if bad > 0
           echo "clock $k phase $ph path $p: levels differ from the table"
           echo "expected $&ex"
@@ -329,7 +333,7 @@ foreach k 0 1 2 3 4 5 6 7 8
   end
 end
 
-* ---- HOLD state (before release, and in power-down): RST CI SM SP = 1, the rest (TM too) 0 ----
+* ---- HOLD state (before release, and in power-down): RST CI SM SP CH = 1, the rest (TM too) 0 ----
 foreach ts 18u 69u 77u
   foreach p a b
     meas tran l0 find v(rst$p) at=$ts
@@ -361,6 +365,8 @@ foreach ts 18u 69u 77u
     let bad = 9*mean(abs(ob - ex))
     meas tran l9 find v(tm$p) at=$ts
     let bad = bad + floor(l9/(2*vh) + 0.5)
+    meas tran l10 find v(ch$p) at=$ts
+    let bad = bad + 1 - floor(l10/(2*vh) + 0.5)
     if bad > 0
       echo "HOLD state at $ts path $p differs"
       let nerr = nerr + bad
@@ -383,7 +389,8 @@ foreach p a b
   let rp = v(rp$p) gt vh
   let rn = v(rn$p) gt vh
   let tm = v(tm$p) gt vh
-  let ov = vector(13)
+  let ch = v(ch$p) gt vh
+  let ov = vector(14)
   let ov[0] = vecmax(sp*sn)
   let ov[1] = vecmax(sh*sm)
   let ov[2] = vecmax(sh*sp)
@@ -397,8 +404,9 @@ foreach p a b
   let ov[10] = vecmax(sm*(rp + rn))
   let ov[11] = vecmax(win*ci*rst)
   let ov[12] = vecmax(tm*rst)
+  let ov[13] = vecmax(ch*sh)
   if vecmax(ov) > 0
-    echo "path $p: forbidden overlap (sp.sn sh.sm sh.sp sh.sn sh.rd sh.rst rp.rn rst.rd rst.rprn sm.rd sm.rprn ci.rst tm.rst): $&ov"
+    echo "path $p: forbidden overlap (sp.sn sh.sm sh.sp sh.sn sh.rd sh.rst rp.rn rst.rd rst.rprn sm.rd sm.rprn ci.rst tm.rst ch.sh): $&ov"
     let nerr = nerr + 1
   end
 end

@@ -2,6 +2,8 @@ hold: whole Veepath macro on transistors from power-up through HOLD, VREF pin wh
 * The T-switch middles float in HOLD, so no OTA drives the VREF pin through its 10 kOhm source:
 * vref_hold_mv is the largest distance of the pin from its 0.3 V source over the last 7 us of HOLD
 * (30 to 37 us), once the bias and the OTAs have started (their start kicks the pin through Cs).
+* ch_mv: the largest distance of a common-mode hold cap Ch from its OTA output at 37 us, which CH
+* keeps joined through HOLD so that the first SH after READY moves no common mode.
 .include $ROOT/netlist/veepath.spice
 .include $ROOT/netlist/vp_path.spice
 
@@ -29,7 +31,7 @@ XCNX NXC 0 cap_cmim w=11.5u l=11.5u
 CRDY READY 0 5f
 
 .control
-save v(vref) v(ready)
+save v(vref) v(ready) v(xdut.xpa.out_p) v(xdut.xpa.cht_p) v(xdut.xpa.out_n) v(xdut.xpa.cht_n) v(xdut.xpb.out_p) v(xdut.xpb.cht_p) v(xdut.xpb.out_n) v(xdut.xpb.cht_n)
 tran 20n 37u 0 50n
 meas tran vmax max v(vref) from=30u to=37u
 meas tran vmin min v(vref) from=30u to=37u
@@ -38,4 +40,19 @@ if abs(vmin - 0.3) > abs(vmax - 0.3)
   let vref_hold_mv = 1000*abs(vmin - 0.3)
 end
 echo "vref_hold_mv = $&vref_hold_mv"
+meas tran oap find v(xdut.xpa.out_p) at=37u
+meas tran cap find v(xdut.xpa.cht_p) at=37u
+meas tran oan find v(xdut.xpa.out_n) at=37u
+meas tran can find v(xdut.xpa.cht_n) at=37u
+meas tran obp find v(xdut.xpb.out_p) at=37u
+meas tran cbp find v(xdut.xpb.cht_p) at=37u
+meas tran obn find v(xdut.xpb.out_n) at=37u
+meas tran cbn find v(xdut.xpb.cht_n) at=37u
+let dd = vector(4)
+let dd[0] = abs(oap - cap)
+let dd[1] = abs(oan - can)
+let dd[2] = abs(obp - cbp)
+let dd[3] = abs(obn - cbn)
+let ch_mv = 1000*vecmax(dd)
+echo "ch_mv = $&ch_mv"
 .endc

@@ -30,10 +30,10 @@ XDC VREF 0 cap_cmim w=51.6u l=51.6u
 
 XRX VDDA 0 PD PDI PDIB vp_pdrx
 XBI VDDA 0 PDI NB PB vp_bias
-XCG VDDA 0 CLK PDI HOLD 0 RSTA CIA TMA SMA SPA SNA SHA RDA RPA RNA
-+ RSTB CIB TMB SMB SPB SNB SHB RDB RPB RNB CKS vp_clkgen
+XCG VDDA 0 CLK PDI HOLD 0 RSTA CIA TMA SMA SPA SNA SHA RDA CHA RPA RNA
++ RSTB CIB TMB SMB SPB SNB SHB RDB CHB RPB RNB CKS vp_clkgen
 CCKS CKS 0 5f
-XP VDDA 0 VIN VREFQ VREF VOUT NB PB PDI RSTA CIA TMA SMA SPA SNA SHA RDA RPA RNA vp_path
+XP VDDA 0 VIN VREFQ VREF VOUT NB PB PDI RSTA CIA TMA SMA SPA SNA SHA RDA CHA RPA RNA vp_path
 * path B's gate loads on its phase lines, and B's share of NB/PB (two OTAs' gates)
 CRSTB RSTB 0 8f
 CCIB CIB 0 3f
@@ -43,6 +43,7 @@ CSPB SPB 0 6f
 CSNB SNB 0 6f
 CSHB SHB 0 5f
 CRDB RDB 0 2f
+CCHB CHB 0 1f
 CRPB RPB 0 2f
 CRNB RNB 0 2f
 XO1 VDDA 0 VREFQ VREFQ DUMO1 NB PB PDI vp_ota

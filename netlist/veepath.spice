@@ -8,11 +8,11 @@ XBI VDDA VSS PDI NB PB vp_bias
 * generator's gated clock CKS ----
 XSQ VDDD VSS CKS PDI HOLD READY vp_seq
 * ---- clock generator: phases of both paths ----
-XCG VDDA VSS CLK PDI HOLD READY RSTA CIA TMA SMA SPA SNA SHA RDA RPA RNA
-+ RSTB CIB TMB SMB SPB SNB SHB RDB RPB RNB CKS vp_clkgen
+XCG VDDA VSS CLK PDI HOLD READY RSTA CIA TMA SMA SPA SNA SHA RDA CHA RPA RNA
++ RSTB CIB TMB SMB SPB SNB SHB RDB CHB RPB RNB CKS vp_clkgen
 * ---- the two paths; their output commutators share VOUT ----
-XPA VDDA VSS VIN VREFQ VREF VOUT NB PB PDI RSTA CIA TMA SMA SPA SNA SHA RDA RPA RNA vp_path
-XPB VDDA VSS VIN VREFQ VREF VOUT NB PB PDI RSTB CIB TMB SMB SPB SNB SHB RDB RPB RNB vp_path
+XPA VDDA VSS VIN VREFQ VREF VOUT NB PB PDI RSTA CIA TMA SMA SPA SNA SHA RDA CHA RPA RNA vp_path
+XPB VDDA VSS VIN VREFQ VREF VOUT NB PB PDI RSTB CIB TMB SMB SPB SNB SHB RDB CHB RPB RNB vp_path
 * ---- VREF: a charge branch and a quiet branch ----
 * The charge branch (the paths' VREFC) is the pin's own net: it takes the top-plate charge kicks
 * (up to Cs*u/2 = 0.2 pC a clock); 4 pF here and the 10 kOhm source outside give a time constant of
@@ -44,6 +44,7 @@ CWSPA SPA VSS 10f
 CWSNA SNA VSS 10f
 CWSHA SHA VSS 10f
 CWRDA RDA VSS 10f
+CWCHA CHA VSS 10f
 CWRPA RPA VSS 10f
 CWRNA RNA VSS 10f
 CWRSTB RSTB VSS 10f
@@ -54,6 +55,7 @@ CWSPB SPB VSS 10f
 CWSNB SNB VSS 10f
 CWSHB SHB VSS 10f
 CWRDB RDB VSS 10f
+CWCHB CHB VSS 10f
 CWRPB RPB VSS 10f
 CWRNB RNB VSS 10f
 .ends veepath

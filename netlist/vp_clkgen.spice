@@ -112,8 +112,8 @@ CW3 S VSS 0.5f
 CW4 QB VSS 1f
 .ends vpcg_dffr
 
-.subckt vp_clkgen VDDA VSS CLK PD HOLD READY RSTA CIA TMA SMA SPA SNA SHA RDA RPA RNA
-+ RSTB CIB TMB SMB SPB SNB SHB RDB RPB RNB CKS
+.subckt vp_clkgen VDDA VSS CLK PD HOLD READY RSTA CIA TMA SMA SPA SNA SHA RDA CHA RPA RNA
++ RSTB CIB TMB SMB SPB SNB SHB RDB CHB RPB RNB CKS
 * CLOCK INPUT AND GATING
 * C0 = CLK and not PD; PD is released only while CLK is low (PDL), so C0 and CKS start on a full
 * rising edge whatever the release phase, and are stopped at once by PD
@@ -167,6 +167,10 @@ XA10 XNA SNA VDDA VSS vpcg_inv
 XA11 C0 C1 QB QB2 HH2B XHA VDDA VSS vpcg_nand5
 XA12 XHA SHA VDDA VSS vpcg_inv
 XA13 C0 C1 Q HOLDI RDA VDDA VSS vpcg_nor4
+* CH = RD + HD: the common-mode hold caps also take the reset outputs through HOLD (HD keeps
+* CH clear of SH at HOLD's edges)
+XA13I RDA RDAB VDDA VSS vpcg_inv
+XA13H RDAB HDB CHA VDDA VSS vpcg_nand2
 XA14 RDA J0B XQA VDDA VSS vpcg_nand2
 XA15 XQA RPA VDDA VSS vpcg_inv
 XA16 RDA J0 XMA VDDA VSS vpcg_nand2
@@ -187,6 +191,8 @@ XB10 XNB SNB VDDA VSS vpcg_inv
 XB11 C0 C1 Q Q2 HH2B XHB VDDA VSS vpcg_nand5
 XB12 XHB SHB VDDA VSS vpcg_inv
 XB13 C0 C1 QB HOLDI RDB VDDA VSS vpcg_nor4
+XB13I RDB RDBB VDDA VSS vpcg_inv
+XB13H RDBB HDB CHB VDDA VSS vpcg_nand2
 XB14 RDB J1B XQB VDDA VSS vpcg_nand2
 XB15 XQB RPB VDDA VSS vpcg_inv
 XB16 RDB J1 XMB VDDA VSS vpcg_nand2
@@ -237,4 +243,6 @@ CWXNB XNB VSS 1f
 CWXHB XHB VSS 1f
 CWXQB XQB VSS 1f
 CWXMB XMB VSS 1f
+CWRDAB RDAB VSS 1f
+CWRDBB RDBB VSS 1f
 .ends vp_clkgen

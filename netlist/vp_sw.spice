@@ -1,4 +1,4 @@
-.subckt vp_sw VSS VIN VREFC VOUT RST CI TM SM SP SN SH RD RP RN
+.subckt vp_sw VSS VIN VREFC VOUT RST CI TM SM SP SN SH RD CH RP RN
 + OUT_P VG_P CIB_P CST_P OUT_N VG_N CIB_N CST_N CMT CHT_P CHT_N
 
 * ---- unity-gain reset, T-switches (wide: the OTA drives 2.2 pF through them in reset) ----
@@ -29,10 +29,11 @@ XMOP OUT_P RP VOUT VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u
 XMON OUT_N RN VOUT VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * ---- common-mode loop (small: Ch and Cm are 0.1 pF) ----
-* Ch takes each output in phase 2; in phase 1 CMT joins both Ch tops, and each Cm pushes the same
-* charge into its integrator: (P+N)/2 loses 5 % a step, P-N is not touched
-XMHP OUT_P RD CHT_P VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMHN OUT_N RD CHT_N VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* Ch takes each output in phase 2 and through HOLD (CH), so it starts from the reset level; in
+* phase 1 CMT joins both Ch tops, and each Cm pushes the same charge into its integrator: (P+N)/2
+* loses 5 % a step, P-N is not touched
+XMHP OUT_P CH CHT_P VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMHN OUT_N CH CHT_N VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMCR CMT SM VREFC VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMAP CMT SH CHT_P VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMAN CMT SH CHT_N VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
