@@ -25,8 +25,8 @@ yet" means exactly that.
      - one sign line for both paths turns 45 kHz into 55 kHz
      - serious
      - sign lines sA = not J0, sB = not J1 from the Johnson counter (vp_clkgen)
-     - clkgen bench checks SP/SN and RP/RN clock by clock: order_errors = 0 at tt, ss_cold,
-       ff_hot (first flops). The 45 kHz tone (tone45 in benches/whole.toml) not run yet
+     - clkgen bench checks SP/SN and RP/RN clock by clock: order_errors = 0 at tt, ss_cold and
+       ff_hot. The 45 kHz tone (tone45 in benches/whole.toml) not run yet
    * - R3
      - the pair's common mode walks out of range in a few thousand clocks
      - serious
@@ -96,20 +96,28 @@ yet" means exactly that.
    * - V1
      - a 207-clock run costs 2 to 2.5 h of CPU, so no whole-circuit row runs in CI
      - serious
-     - long benches at reltol 1e-3 (tolerance study), KLU, sequencer clock stopped after READY,
-       fewer rhigh instances; tone and idle runs side by side in one command bench
-     - TONE_RESULT
+     - not mended: sequencer clock stopped after READY, one rhigh for VREFQ, KLU in the long decks,
+       tone and idle side by side (benches/whole.sh); reltol and vntol at their defaults halve the
+       points but stop with "timestep too small" (doc/notes/long-run-options.md)
+     - 64-clock records at tt: about 1 300 points a clock, about 9.6 s a us with eight runs side
+       by side, so a 200-clock run is about 2.5 h. No whole-circuit row runs in CI yet
    * - V2
      - the logic's state depends on the time step
      - serious
      - C2MOS flops with no D-to-Q window; chgtol 1e-15 and trtol 1 kept for the kit's cells
-     - doc/notes/logic-default-tolerances.md: clkgen bench order_errors = 0 under the tight and
-       the long-run options; READY at 37.5 us in the whole macro under both. TOL_RESULT
+     - doc/notes/logic-default-tolerances.md: clkgen bench order_errors = 0 under the
+       configuration's options and under reltol 1e-3; READY at 37.5 us in the whole macro under
+       both (records and 137.5-us runs at tt). At ngspice's default chgtol the kit's flops still
+       race
    * - V3
      - a common-mode drift reads as a pole outside the unit circle; Ch at 0 V after HOLD
      - serious
-     - not mended yet
-     - not run yet
+     - fit: each impulse fit carries a common-mode term (model/measure.py). Circuit: Ch is joined
+       to its OTA output through HOLD as well (CH = RD + HD, vp_clkgen and vp_sw)
+     - test_common_mode_drift_is_not_a_pole (the review's drifts, both orders: 0.9999 read as
+       0.9999, where the fit without the term read 1.0017). Hold bench (in CI, own row ch_in_hold
+       <= 5 mV): Ch within 0.0 mV of its output as HOLD ends at tt, ss_cold, ff_hot; 290.7 mV at tt
+       without CH. Records: RECV3
    * - V4
      - logic nets carry no wire loads
      - moderate
@@ -118,13 +126,15 @@ yet" means exactly that.
    * - V5
      - two review tables, two doc folders, summary headers
      - minor
-     - this one table; doc/notes/; vp_clkgen rewritten without a header
-     - the other netlists still open with summary headers
+     - this one table; doc/notes/; netlists and RTL without summary headers
+     - netlist/*.spice and rtl/vp_seq.sv open with their subcircuit or one sentence
    * - V6
      - in HOLD the T-switch middles tie the OTA outputs to VREF
      - serious
-     - not mended yet
-     - not run yet
+     - the middles are driven by TM = CI, not in HOLD and never with RST (vp_clkgen, vp_sw)
+     - hold bench (in CI, own row vref_in_hold <= 0.5 mV): VREF over the last 7 us of HOLD within
+       0.002, 0.004, 0.006 mV of its source at ss_cold, tt, ff_hot; 2.47 and 5.94 mV at ss_cold
+       and tt before the change. clkgen bench checks TM against RST over the whole run
    * - V7
      - the Ci hold switch sits in the integrator loop but no bench holds it
      - serious
@@ -135,9 +145,11 @@ yet" means exactly that.
      - moderate
      - PD is taken by the clock generator only while CLK is low (latch PDL), so CKS and C0 start
        on a full rising edge
-     - release phases in the wakeup bench not run yet
+     - release phases in the wakeup bench not run yet; the clkgen bench shows CKS's 5 edges
+       awake and none after READY at every corner
    * - V9
      - PDI drives about 1 pF, not 60 fF
      - moderate
-     - not mended yet
-     - not run yet
+     - PDI driver 4u/0.5u PMOS and 2 x 1.2u/0.13u NMOS (vp_pdrx)
+     - pdrx bench with 1 pF on PDI: 10-90 % rise 6.3, 7.1, 5.9 ns at tt, ss_cold, ff_hot (42.8,
+       46.2, 41.3 ns before). R8's runt runs not built yet

@@ -22,25 +22,22 @@ A gate or flop is then solved as if it had no delay, and a flop with a D-to-Q wi
 - The sequencer's clock CKS stops once READY is high, so the kit's flops stay still in the
   resonator's runs.
 
-## What was run (schematic, tt)
+## What was run (schematic)
+Scratch decks built from the benches' own netlists, runs side by side on one machine; the clkgen
+bench at its 5 ns largest step.
+
 | run | options | result |
 |---|---|---|
-| clkgen bench, new flops | [spice] options (reltol 1e-4, trtol 1, vntol 1e-5, chgtol 1e-15) | order_errors = 0, gaps 85.9 to 110.6 ns, CKS 5 edges awake and none after READY |
-| same | gear, reltol 1e-3, trtol 1, chgtol 1e-15 | order_errors = 0, same gaps |
-| same | ngspice's defaults (gear or trap) | 100 to 161 order errors, or "timestep too small" at HOLD |
-| same, 10 fF on every clock-generator net | ngspice's defaults, gear or trap | order_errors = 0 |
-| same, 3 or 5 fF on every net | ngspice's defaults | 30 to 93 order errors |
-| whole macro to 80 us, new clock generator | ngspice's defaults | READY at 22.5 us, "timestep too small" at PD |
-| same | gear, reltol 1e-3, trtol 1, chgtol 1e-15 | READY at 37.5 us, 137.5 us run to the end |
+| clkgen bench, new flops, tt, ss_cold, ff_hot | the configuration's (reltol 1e-4, trtol 1, vntol 1e-5, chgtol 1e-15) | order_errors = 0 at each |
+| same, tt | gear, reltol 1e-3, trtol 1, chgtol 1e-15 | order_errors = 0, the same gaps |
+| same, tt | ngspice's defaults (gear or trap) | 100 to 161 order errors, or "timestep too small" |
+| same, tt, 10 fF on every clock-generator net | ngspice's defaults, gear or trap | order_errors = 0 |
+| same, tt, 3 or 5 fF on every net | ngspice's defaults | 30 to 93 order errors |
+| whole macro to 80 us, tt, 10 fF on every clock-generator and sequencer net | ngspice's defaults | READY at 22.5 us, then "timestep too small" |
+| whole macro, tt, estimated loads | gear, reltol 1e-3, trtol 1, chgtol 1e-15 | READY at 37.5 us, a 137.5-us run to its end |
 
 So our own logic counts right at the default tolerances once its nets hold more than chgtol, but
 the kit's cells can't be given that: their inner nodes hold a few fC. Every deck with the
-sequencer in it keeps chgtol = 1e-15 and trtol = 1; the long benches relax only reltol and vntol
-to their defaults (tolerance-study.md).
-
-## Still open
-"Timestep too small" at a pin node (CLK, PD or VIN, each driven through its bench resistor) came
-and went with small changes of the options or the largest step (trap or gear, vntol, abstol,
-tmax 100 or 200 ns), in runs that differ by nothing else; its cause was not found. A run is
-repeatable, so a bench that passes once passes again on the same netlist and options, but any
-change of netlist or options needs its long benches run again.
+sequencer in it keeps chgtol = 1e-15 and trtol = 1, and the netlists keep their estimated wire
+loads (1 to 3 fF), not 10 fF. Relaxing reltol and vntol for the long benches failed in another way
+(long-run-options.md).

@@ -17,5 +17,15 @@ about 250 (clkgen-first-design.md), and CI runs only the benches that fit (block
 sequencer, powerdown). The impulse, tone and wakeup benches are in benches/whole.toml, run by hand
 (make whole BENCH=...), and their rows stand in signoff/pending with recorded figures.
 
-**Open.** Ways to try next: fewer distinct edge times a clock in the clock generator, a sequencer
-whose clock stops after READY (fewer edges), and shorter records where the specification allows.
+**Tried since (review V1).** The sequencer's clock now stops once READY is high, the VREF filter is
+one rhigh, and the long decks use KLU. Time points a clock, counted after READY at tt on the
+record deck: about 1 300 under the configuration's options, as before, and about 630 with reltol
+and vntol at ngspice's defaults. Most points fall within 20 ns of a CLK edge and where a delay
+cell's output stage crosses over on its slow RC ramp; a point costs about 26 ms (4.6 Newton
+iterations of about 5.6 ms, every PSP device evaluated each time, as ngspice's OSDI devices are
+never bypassed). The relaxed options stop with "timestep too small" (long-run-options.md), so a
+200-clock run still takes about 2.5 h.
+
+**Open.** Fewer devices in the run (about 230 of the 570 MOS are the sequencer's kit cells, idle
+after READY), delay cells whose output stage switches fast, and the cause of the "timestep too
+small" stops, which would halve the time.
