@@ -20,8 +20,9 @@ sequencer, powerdown). The impulse, tone and wakeup benches are in benches/whole
 **Tried since (review V1).** The sequencer's clock now stops once READY is high, the VREF filter is
 one rhigh, and the long decks use KLU. Time points a clock, counted after READY at tt on the
 record deck: about 1 300 under the configuration's options, as before, and about 630 with reltol
-and vntol at ngspice's defaults. Most points fall within 20 ns of a CLK edge and where a delay
-cell's output stage crosses over on its slow RC ramp; a point costs about 26 ms (4.6 Newton
+and vntol at ngspice's defaults. Of those 630, about a third fall within 10 ns of a CLK edge and
+about a fifth 100 to 300 ns after the rising edge, where the delay cells' output stages cross over
+on their slow RC ramps (the nodes that moved most in those steps); a point costs about 26 ms (4.6 Newton
 iterations of about 5.6 ms, every PSP device evaluated each time, as ngspice's OSDI devices are
 never bypassed). The relaxed options stop with "timestep too small" (long-run-options.md), so a
 200-clock run still takes about 2.5 h.
