@@ -1,27 +1,5 @@
 #!/usr/bin/env python3
-"""Veepath's measurements: what the impulse and tone benches print, read off VOUT samples.
-
-VOUT is sampled once a clock, at the end of phase 2 (a set time before the next rising CLK edge),
-which is w(n) of the architecture. The same functions read the model's own records.
-
-Impulse (review findings R4 and the two-path case): the bench runs the whole circuit twice with one
-mismatch draw, with and without an input pulse that spans two rising CLK edges, so that both paths
-sample it. The difference d(n) of the two records removes drift and the fixed fs/4 line; what the
-pulse does to the pairs' common mode is left, and each fit carries a term for it. Then:
-  - jointly, d(n) = A r^k cos(theta k + phi), k = n - n0: fc = theta fs / (2 pi);
-  - per path p (the samples of one parity, m = their own count from n0):
-      d_p(m) = rho_p^m (alpha_p cos(Om_p m) + beta_p sin(Om_p m)),  Om_p near 2 theta,
-    so that r_p = sqrt(rho_p) per clock, g_p = |alpha_p| / pulse (the path's gain read at its
-    first sample) and the path's peak gain at fs/4 is g_p / (1 - r_p^2).
-  pole_radius and peak_gain_db are the worse path's (for the radius, a path outside the unit
-  circle is worse than any inside it); fc_hz is the joint fit's.
-
-Tone: the DFT of the samples over a window of whole periods gives the output at the tone and at
-its image fs/2 - f; a run with VIN at VREF gives the fs/4 line, and is subtracted coherently.
-
-Every input is checked: a missing or short file, a line that is not two numbers, a sample time
-outside the record, or a fit that does not converge is an error (exit 2), never a figure.
-"""
+"""The figures that the impulse, tone and wakeup benches print, read off VOUT samples."""
 
 import argparse
 import math

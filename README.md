@@ -76,6 +76,7 @@ meet them.
 | power-down current at 105 C | <= 200 nA | PDTT | PDSS | PDFF | CI (powerdown) |
 | sequencer leakage at 105 C (stretch, reported) | - | SQTT | SQSS | SQFF | CI (powerdown) |
 | VREF pin in HOLD, last 7 us (own row, V6) | <= 0.5 mV | HDTT | HDSS | HDFF | CI (hold) |
+| hold caps Ch from their outputs as HOLD ends (own row, V3) | <= 5 mV | CHTT | CHSS | CHFF | CI (hold) |
 | OTA phase margin in reset, worst setting | >= 55 deg | 61.0 | 64.4 | 55.6 | CI (stability) |
 | bias start-up | <= 10 us | 4.05 | 6.68 | 1.85 | CI (startup) |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI (seq) |
