@@ -1,8 +1,7 @@
 #!/usr/bin/env bash
-# Runs one whole-circuit deck several times side by side, one ngspice thread each, then measures.
 # usage: benches/whole.sh DECK NAME[:PARAM=VALUE,...] ... -- MEASURE COMMAND
-# Each NAME gets its own folder under $SIGNOFF_DIR with the deck, its .param changes and its log;
-# $SIGNOFF_DIR/NAME/vout.txt is what the deck writes. The measure command runs in the project root.
+# One folder a run under $SIGNOFF_DIR, one ngspice thread each, side by side; NAME/vout.txt is what
+# the deck writes, and the measure command runs in the project root once every run has ended well.
 set -euo pipefail
 deck=$1; shift
 runs=()
