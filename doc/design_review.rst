@@ -100,7 +100,7 @@ yet" means exactly that.
        tone and idle side by side (benches/whole.sh); reltol and vntol at their defaults halve the
        points but stop with "timestep too small" (doc/notes/long-run-options.md)
      - 64-clock records at tt: about 1 300 points a clock, about 9.6 s a us with eight runs side
-       by side, so a 200-clock run is about 2.5 h. No whole-circuit row runs in CI yet
+       by side, so a 200-clock run is about 3 h. No whole-circuit row runs in CI yet
    * - V2
      - the logic's state depends on the time step
      - serious
@@ -117,7 +117,8 @@ yet" means exactly that.
      - test_common_mode_drift_is_not_a_pole (the review's drifts, both orders: 0.9999 read as
        0.9999, where the fit without the term read 1.0017). Hold bench (in CI, own row ch_in_hold
        <= 5 mV): Ch within 0.0 mV of its output as HOLD ends at tt, ss_cold, ff_hot; 290.7 mV at tt
-       without CH. Records: RECV3
+       without CH. Records at ss_cold: joint radius 0.99987, where the first cut read path A at
+       1.00052; the per-path fit does not settle there (doc/notes/impulse-fit-near-fs4.md)
    * - V4
      - logic nets carry no wire loads
      - moderate

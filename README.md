@@ -14,9 +14,8 @@ at a node near 0.3 V.
 This is a first cut at transistor level (hand-written SPICE on the kit's sg13_lv MOS, cap_cmim and
 rhigh, and a sequencer synthesised onto sg13g2_stdcell). Nothing is drawn yet, and the behavioural
 model has its equations only (model/veepath_model.py), not yet its parameters from block runs.
-The 50 kHz tone of the main function runs on the whole circuit in CI; the impulse, wake-up and
-mismatch rows do not yet (see "CI time"). What is met and what is not is in the table below and in
-signoff/pending.
+The resonator's own whole-circuit rows (impulse, tone, wake-up) do not run in CI yet: a 200-clock
+transient of the whole macro takes about 3 h here (see "CI time"). What is met and what is not is in the table below and in signoff/pending.
 
 ```
  VIN ──┬──► PATH A (vp_path: 2 x vp_ota, vp_sw, vp_caps) ──┐
@@ -60,23 +59,26 @@ Runs: "CI" is `signoff run signoff/veepath.toml` (its figures are in build/signo
 after `bash .ci/run`); "block" is `signoff sim signoff/veepath.toml BENCH` at each corner; "record"
 is the whole circuit on transistors in benches/record.sp, one transient a point, 64 clocks after
 READY, under the configuration's options (see "Recorded runs"), read by model/measure.py with the
-fit's common-mode term. A record is shorter than the bench that a row names (207 clocks for the
+fit's common-mode term. The records were made before the V6, V9 and V3 changes of the netlists,
+which act only in HOLD and on PD's edges. The per-path fit does not settle near fs/4 on these
+records (doc/notes/impulse-fit-near-fs4.md); the joint fit and the samples agree with each other. A record is shorter than the bench that a row names (207 clocks for the
 impulse, 201 for the tone), so its figures stand beside the rows in signoff/pending and do not
 meet them.
 
 | row or figure | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| centre frequency, impulse | 49 750 - 50 250 Hz | 50 000.25 | FCSS | FCFF | record (59-clock fit) |
-| pole radius, worse path | 0.99 - 1 (stretch 0.998) | 0.99866 (A), B 0.99900 | RSS | RFF | record (59-clock fit) |
-| path gain g_A, g_B (R1) | 1.00 +- 0.02 | 0.9993, 0.9995 | GSS | GFF | record |
-| peak gain at fs/4, worse path | >= 30 dB | 51.4 | PSS | PFF | record |
-| active supply current | <= 20 uA (stretch 10) | 14.18 | - | - | record |
-| READY after PD falls, clean start | <= 40 us | 27.5 | - | - | record (one release phase) |
+| centre frequency, impulse | 49 750 - 50 250 Hz | 50 000.25 | 49 999.99 | 50 046.05 | record (59-clock fit) |
+| pole radius, joint fit of both paths | 0.99 - 1 (stretch 0.998) | 0.99977 | 0.99987 | 0.99578 | record (59-clock fit) |
+| pole radius, per-path fit A, B (not settled) | 0.99 - 1 | 0.99866, 0.99900 | 1.00009, 0.99954 | 0.98661, 1.00163 | record (59-clock fit) |
+| path gain g_A, g_B (R1) | 1.00 +- 0.02 | 0.9993, 0.9995 | 0.9996, 1.0004 | 0.9889, 0.9944 | record |
+| peak gain at fs/4, joint radius and worse gain | >= 30 dB | 66.6 | 71.7 | 41.4 | record |
+| active supply current | <= 20 uA (stretch 10) | 14.18 | 6.95 | 32.26 | record |
+| READY after PD falls, clean start | <= 40 us | 27.5 | 27.5 | 27.5 | record (one release phase) |
 | 50 kHz tone, gain after 200 clocks | >= 30 dB | not run | - | - | tone bench (benches/whole.toml) |
-| power-down current at 105 C | <= 200 nA | PDTT | PDSS | PDFF | CI (powerdown) |
-| sequencer leakage at 105 C (stretch, reported) | - | SQTT | SQSS | SQFF | CI (powerdown) |
-| VREF pin in HOLD, last 7 us (own row, V6) | <= 0.5 mV | HDTT | HDSS | HDFF | CI (hold) |
-| hold caps Ch from their outputs as HOLD ends (own row, V3) | <= 5 mV | CHTT | CHSS | CHFF | CI (hold) |
+| power-down current at 105 C | <= 200 nA | 25.9 | 6.9 | 129.3 | CI (powerdown) |
+| sequencer leakage at 105 C (stretch, reported) | - | 46.4 | 5.8 | 283.8 | CI (powerdown) |
+| VREF pin in HOLD, last 7 us (own row, V6) | <= 0.5 mV | 0.003 | 0.002 | 0.007 | CI (hold) |
+| hold caps Ch from their outputs as HOLD ends (own row, V3) | <= 5 mV | 0.0 | 0.0 | 0.0 | CI (hold) |
 | OTA phase margin in reset, worst setting | >= 55 deg | 61.0 | 64.4 | 55.6 | CI (stability) |
 | bias start-up | <= 10 us | 4.05 | 6.68 | 1.85 | CI (startup) |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI (seq) |
@@ -85,34 +87,35 @@ meet them.
 | OTA GBW, slew with its load (budget at ss_cold) | >= 1.5 MHz, 0.5 V/us | 8.7, 1.15 | 6.3, 0.65 | 11.4, 2.12 | block (ota) |
 | OTA supply current (budget 2.8 uA at tt) | - | 3.24 | 1.55 | 7.36 | block (ota) |
 | bias current | - | 0.359 | 0.173 | 0.815 | block (startup) |
-| clock generator: non-overlap gaps | 50 - 150 ns | 85.9 - 110.7 | 152.3 - 178.1 | 42.1 - 74.1 | block (clkgen) |
+| clock generator: non-overlap gaps | 50 - 150 ns | 85.4 - 110.6 | 152.3 - 178.3 | 41.8 - 74.0 | block (clkgen) |
 | clock generator: sampling skew A/B, order errors | <= 10 ns, 0 | 1.0, 0 | 1.26, 0 | 0.75, 0 | block (clkgen) |
-| clock generator: current clocked, in power-down | <= 0.5 uA, <= 40 nA | 0.46, 1.3 nA | 0.36, 0.2 nA | 0.71, 54.2 nA | block (clkgen) |
+| clock generator: current clocked, in power-down | <= 0.5 uA, <= 40 nA | 0.48, 1.3 nA | 0.37, 0.4 nA | 0.73, 58.8 nA | block (clkgen) |
 | PD receiver: hysteresis, PDI 10-90 % rise with its 1 pF | - | 311 mV, 6.3 ns | 361 mV, 7.1 ns | 291 mV, 5.9 ns | block (pdrx) |
 
 Not yet measured on the whole circuit: the tone bench's 200-clock runs (function_typical), the
 wake-up from a full-scale burst at four release phases, the 20-seed mismatch runs, the image and
-noise rows (model), the drawn path. The records at tt also show: READY 37.5 us after the supply
-ramp, 27.5 us after PD falls, in every run under either set of options (the logic counts the same).
+noise rows (model), the drawn path. Every record raised READY 37.5 us after the supply ramp,
+27.5 us after PD falls, at every corner under the configuration's options, and so did a 137.5-us
+scratch run at tt under the relaxed set (the logic counts the same).
 
 ## CI time
 
 One whole-circuit transient costs, under the configuration's options (gear, reltol 1e-4, trtol 1,
 vntol 1e-5, chgtol 1e-15), about 1 300 time points a clock: the 64-clock records at tt took about
 58 minutes each with eight runs side by side on this 8-core machine (362.5 us, about 9.6 s a us).
-A 200-clock impulse or tone run is therefore about 2.5 h, and the impulse at three corners and 20
+A 200-clock impulse or tone run is therefore about 3 h, and the impulse at three corners and 20
 seeds is far beyond CI's 120 minutes. With reltol and vntol at ngspice's defaults a clock costs
 about 630 points, but every long run so far stopped with "timestep too small" at some CLK edge
 (doc/notes/long-run-options.md), so CI can't rely on it. CI runs what fits:
 
 | in CI | runs | wall time |
 |---|---|---|
-| make seq (Yosys), make test (pytest) | 1 | CITEST |
-| ota, stability, startup, hold benches, three corners | 12 | a few minutes |
+| make seq (Yosys), make test (pytest) | 1 | about 3 min |
+| stability, startup, hold benches, three corners | 9 | a few minutes |
 | seq bench (Verilator, Icarus) | 1 | under 1 min |
 | flow (ORFS, ihp-sg13g2, NUM_CORES = 2) | 1 | about 1.5 min |
-| powerdown, three corners at 105 C | 3 | about 7 min |
-| whole CI (bash .ci/run on a clean clone, empty HOME, 8 cores) | | CIWALL |
+| powerdown, three corners at 105 C | 3 | about 12 min |
+| whole CI (bash .ci/run on a clean clone, empty HOME, 8 cores) | | 877 s |
 
 The impulse, tone, wakeup and path benches are in benches/whole.toml and run by hand
 (`make whole BENCH=impulse CORNER=tt`); their rows stand in signoff/pending with the recorded
@@ -121,11 +124,15 @@ figures. doc/notes/whole-simulation-time.md has the profile.
 ## Recorded runs
 
 The whole circuit on transistors (schematic), benches/record.sp, 64 clocks after READY, by
-`make tolerance-study` (tt and ss_cold, both sets of options; TOL_CORNERS=ff_hot for ff_hot), which
-reads each pair of records with
+`signoff sim benches/whole.toml record --corner CORNER --samples 0 --at pulse=0,0.2 --at loose=0`
+(the configuration's options), each pair read with
 
     python3 model/measure.py impulse --period 5e-6 --first-edge 37.505e-6 --lead 0.2e-6 \
         --first 5 --count 59 --pulse 0.2 --pulsed .../pulse_0.2/vout.txt --unpulsed .../pulse_0.0/vout.txt
+
+`make tolerance-study` runs the same at tt and ss_cold with loose = 0 and 1 and reads all four; with
+loose = 1 (reltol and vntol at their defaults) the records stopped with "timestep too small", so
+that half of the study, and the make target, fail (doc/notes/long-run-options.md).
 
 ## Layout of the repository
 

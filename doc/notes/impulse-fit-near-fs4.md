@@ -9,7 +9,7 @@ themselves:
 |---|---|---|---|
 | tt | 0.99866, 0.99900 | 0.99977 | 0.99960 to 0.99994 a clock |
 | ff_hot | 0.98661, 1.00163 | 0.99578 | 0.99406 to 0.99728 a clock |
-| ss_cold | SSPATH | SSJOINT | SSQUART |
+| ss_cold | 1.00009, 0.99954 | 0.99987 | 0.99954 to 1.00019 a clock |
 
 The quarter figures are straight-line fits of log |d(n)| over each n mod 4: each is one half of
 one path (the P or N integrator), and the mean of a path's two halves is its differential

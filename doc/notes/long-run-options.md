@@ -2,7 +2,7 @@
 
 ## Failure
 The configuration's options (gear, reltol 1e-4, trtol 1, vntol 1e-5, chgtol 1e-15) cost about
-1 300 time points a clock in the whole macro, so a 200-clock transient takes about two hours (review
+1 300 time points a clock in the whole macro, so a 200-clock transient takes about 3 h (review
 V1). With reltol and vntol at ngspice's defaults the macro needs about 630 points a clock, but its
 runs stopped with "timestep too small" at a CLK edge, at a time that moved with every small change
 of the options or the netlist:
@@ -34,4 +34,5 @@ but needs about three times the time points, which is slower than the configurat
 ## Tolerance study
 `make tolerance-study` reads 64-clock records under both sets of options. Under the relaxed set
 every record stopped before its end (table above), so the study has only its tight half:
-TOLTIGHT. The relaxed options can't be judged for accuracy until they run through.
+at tt, fc 50 000.25 Hz and joint radius 0.99977 (per-path radii not settled,
+impulse-fit-near-fs4.md). The relaxed options can't be judged for accuracy until they run through.

@@ -25,7 +25,7 @@ about a fifth 100 to 300 ns after the rising edge, where the delay cells' output
 on their slow RC ramps (the nodes that moved most in those steps); a point costs about 26 ms (4.6 Newton
 iterations of about 5.6 ms, every PSP device evaluated each time, as ngspice's OSDI devices are
 never bypassed). The relaxed options stop with "timestep too small" (long-run-options.md), so a
-200-clock run still takes about 2.5 h.
+200-clock run still takes about 3 h.
 
 **Open.** Fewer devices in the run (about 230 of the 570 MOS are the sequencer's kit cells, idle
 after READY), delay cells whose output stage switches fast, and the cause of the "timestep too
