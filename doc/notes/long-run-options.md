@@ -26,7 +26,7 @@ collapses the step to 1e-19 s. More Newton iterations (itl4 30 or 100) did not c
 
 ## Fix
 None yet. The long benches keep the configuration's options, at about 1 300 points a clock and
-some 2.5 h for a 200-clock run, so they stay outside CI (benches/whole.toml) and their rows stay
+some 3 h for a 200-clock run, so they stay outside CI (benches/whole.toml) and their rows stay
 pending. The clock is drawn as ten 1 ns segments in the long decks, which cleared the case at
 32.5 us but not the tone's at 182.5 us. First order (maxord 1) cleared the cases it was tried on
 but needs about three times the time points, which is slower than the configuration's options.
