@@ -31,7 +31,7 @@ yet" means exactly that.
      - the pair's common mode walks out of range in a few thousand clocks
      - serious
      - switched-capacitor common-mode loop per pair (vp_sw)
-     - tone bench prints fs4_line_mv (see V1 row). The 4 000-clock run not built yet
+     - tone bench (fs4_line_mv) not run yet; the 4 000-clock run not built yet
    * - R4
      - a 220-clock record's fs/4 bin reads the gain low
      - serious
