@@ -20,7 +20,8 @@ yet" means exactly that.
      - Cs = Ci halves the path gain: 28 dB peak at r = 0.99
      - serious
      - Cs = 20 units, Ci = 10 units (vp_caps); top plates share charge, +-Cs u/2
-     - 64-clock record at tt: g_A = 0.9994, g_B = 0.9993. Path bench not run yet
+     - 64-clock records: g_A, g_B = 0.9993, 0.9995 at tt, 0.9996, 1.0004 at ss_cold, 0.9889,
+       0.9944 at ff_hot. Path bench not run yet
    * - R2
      - one sign line for both paths turns 45 kHz into 55 kHz
      - serious
@@ -41,8 +42,8 @@ yet" means exactly that.
      - a pulse aligned to CLK falls across two samples
      - moderate
      - pulse edges 1.25 us from any CLK edge
-     - records at tt, pulse moved +-0.5 us: -0.008 and +0.076 dB, fc under 0.001 Hz. Other corners
-       not run yet
+     - records at tt on the first clock generator, pulse moved +-0.5 us: -0.008 and +0.076 dB, fc
+       under 0.001 Hz. Not rerun since, nor at the other corners
    * - R6
      - hold leakage budgeted at the wrong node voltage
      - serious
