@@ -21,7 +21,7 @@ help:
 	@echo "make clean-seq    remove build/seq;  make clean-flow  remove build/flow"
 	@echo "make test         the tests of the project's own code (pytest: model/measure.py)"
 	@echo "make whole BENCH=impulse CORNER=tt   a whole-circuit bench of benches/whole.toml (not in CI)"
-	@echo "make tolerance-study   64-clock records under the tight and the long benches' options, tt and ss_cold"
+	@echo "make tolerance-study   64-clock records under the configuration's options and relaxed ones, tt and ss_cold"
 
 # Synthesis: the HOLD flop (the only one set by PDI) is mapped alone onto a flop with a Q_N pin, so
 # that HOLD comes straight from a flop; the others take the smaller flop without Q_N. The SPICE
@@ -101,9 +101,9 @@ CORNER ?= tt
 whole: seq
 	signoff sim benches/whole.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/whole-$(BENCH)-$(CORNER)
 
-# ---- tolerance study of the long benches' options (doc/notes/tolerance-study.md) ----
-# 64-clock records, pulsed and unpulsed, under the configuration's tight options (loose = 0) and
-# the long benches' (loose = 1); each set read by measure.py as the impulse bench reads it.
+# ---- tolerance study (doc/notes/long-run-options.md) ----
+# 64-clock records, pulsed and unpulsed, under the configuration's options (loose = 0) and with
+# reltol and vntol at ngspice's defaults (loose = 1); each set read as the impulse bench reads it.
 TOL_CORNERS ?= tt ss_cold
 READ_RECORD := $(PYTHON) model/measure.py impulse --period 5e-6 --first-edge 37.505e-6 --lead 0.2e-6 --first 5 --count 59 --pulse 0.2
 .PHONY: tolerance-study

@@ -7,7 +7,8 @@ NETLIST.json is Yosys's write_json of the mapped design, TOP its module, CELLS.s
 SPICE (read only for each cell's port order, never copied), PORT... the subcircuit's ports in order:
 the supply and ground first (VDDD VSS), then the module's ports. The cells' VDD pin goes to the first
 port and VSS to the second. Constant bits go to the rails. Any cell or pin that the kit doesn't
-know stops the script with an error, so a netlist that can't simulate is never written.
+know stops the script with an error, so a netlist that can't simulate is never written. Every net
+but the rails gets an estimated wire load of WIRE_LOAD to the second port.
 """
 import json
 import re

@@ -106,7 +106,14 @@ vntol 1e-5, chgtol 1e-15), about 1 300 time points a clock: the 64-clock records
 A 200-clock impulse or tone run is therefore about 3 h, and the impulse at three corners and 20
 seeds is far beyond CI's 120 minutes. With reltol and vntol at ngspice's defaults a clock costs
 about 630 points, but every long run so far stopped with "timestep too small" at some CLK edge
-(doc/notes/long-run-options.md), so CI can't rely on it. CI runs what fits:
+(doc/notes/long-run-options.md), so CI can't rely on it. Timed (schematic, one ngspice thread a run):
+
+| run | circuit time | wall time a run | s per us |
+|---|---|---|---|
+| record at tt, configuration's options, eight runs side by side | 362.5 us | about 58 min | 9.6 |
+| powerdown bench in CI, three corners side by side | 280 us | about 12 min | 2.6 |
+
+CI runs what fits:
 
 | in CI | runs | wall time |
 |---|---|---|
