@@ -2,8 +2,10 @@ vp_ota open-loop bench: A0 over the output range, GBW and PM with the integratin
 * One vp_bias feeds four vp_ota on NB/PB, as in the macro (the bias spread is the point).
 *  X1: open loop held at a DC output (0.1 ... 0.5 V) by a servo through a 1e9 H inductor; the ac
 *      stimulus enters INN through 1 F. OUT carries the integrating load: 0.32 pF to ground and
-*      Ci = 1 pF in series with the 2.2 pF of the virtual ground.
-*  X2: the integrator (Ci 1 pF, Cs 2 pF driven by a step source, 0.2 pF on INN, 0.32 pF on OUT),
+*      Ci = 1 pF and its hold switch (vp_sw's XMCP, 0.15/2.5 um, on) in series with the 2.2 pF of
+*      the virtual ground.
+*  X2: the integrator (Ci 1 pF through its hold switch, on, as in the path (review V7); Cs 2 pF
+*      driven by a step source, 0.2 pF on INN, 0.32 pF on OUT),
 *      held in unity-gain reset by an NMOS switch until 19 us as in the path, then integrating
 *      (switch gate driven to -0.3 V when open, so its leakage does not blur the settling figure);
 *      own supply for Iq.
@@ -25,12 +27,14 @@ L1 ns inn1 1e9
 C1 inn1 acs 1
 Vac acs 0 dc 0 ac 1
 Co1 out1 0 0.32p
-Cci1 out1 nx1 1p
+Cci1 out1 cb1 1p
+XH1 cb1 vdd nx1 0 sg13_lv_nmos w=0.15u l=2.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 Cx1 nx1 0 2.2p
 Rx1 nx1 vref 1e12
 * ---- X2: integrator for slew and Iq ----
 X2 vdd2 0 vref inn2 out2 nb pb pd0 vp_ota
-Ci2 out2 inn2 1p
+Ci2 out2 cb2 1p
+XH2 cb2 vdd2 inn2 0 sg13_lv_nmos w=0.15u l=2.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 Cs2 inn2 stp 2p
 Cp2 inn2 0 0.2p
 Co2 out2 0 0.32p
@@ -91,10 +95,15 @@ let slew_fall_vus = 0.6*(va-vb)/(ts2-ts1)/1e6
 let slew_rise_vus = 0.6*(vc-vb)/(tr2-tr1)/1e6
 let slew_vus = min(slew_fall_vus, slew_rise_vus)
 * settling of the integrator in one phase 1 (2.5 us) after a 0.4 V output step: relative error
-* against the level 7.4 us later (the hold leaks far less than 1e-4 of the step in that time)
+* against the settled level at that time, drawn back along the drift of the last 4.9 us (the hold
+* switch's gate leaks into the virtual ground while it is on: about 80 pA at tt, 0.9 nA at ff_hot)
 meas tran vf25 find v(out2) at=32.5u
 meas tran vr25 find v(out2) at=42.5u
-let settle_err = max(abs(vf25-vb)/abs(va-vb), abs(vr25-vc)/abs(vc-vb))
+meas tran vf5 find v(out2) at=35u
+meas tran vr5 find v(out2) at=45u
+let vfs = vf5 - (vb-vf5)*2.5/4.9
+let vrs = vr5 - (vc-vr5)*2.5/4.9
+let settle_err = max(abs(vf25-vfs)/abs(va-vb), abs(vr25-vrs)/abs(vc-vb))
 meas tran iq avg i(vdd2) from=15u to=18.9u
 meas tran ioff avg i(vdd4) from=15u to=18.9u
 meas tran vo2 avg v(out2) from=15u to=18.9u

@@ -4,10 +4,13 @@ vp_ota stability bench: loop gain in unity-gain reset and in the integrating con
 * feedback node nb_ drives INN through 1e9 H (closed at DC, open at ac) and the ac stimulus enters
 * INN through 1 F. Loop gain T = -v(feedback node)/v(INN).
 *  XR: reset. OUT joined to the virtual ground by one NMOS switch (w=0.5u l=0.5u, gate at VDDA),
-*      2.2 pF on the virtual ground, 0.05 pF on OUT.
-*  XI: integrating. Ci = 1 pF from OUT to the virtual ground, 2.2 pF on the virtual ground,
-*      0.32 pF on OUT (common-mode hold cap, next stage, wire); beta about 1/3.2. A 1 GOhm resistor
-*      OUT to the virtual ground gives the DC point.
+*      2.2 pF on the virtual ground, 0.05 pF on OUT; Ci hangs off the virtual ground through its
+*      hold switch, open (gate at 0).
+*  XI: integrating. Ci = 1 pF from OUT to the virtual ground through vp_sw's hold switch (XMCP,
+*      0.15/2.5 um, gate at VDDA: about 100 kOhm in the loop, review V7), 2.2 pF on the virtual
+*      ground, 0.32 pF on OUT (common-mode hold cap, next stage, wire); beta about 1/3.2. A 10 MOhm
+*      resistor OUT to the virtual ground gives the DC point (the hold switch's junctions leak some
+*      nA at 105 C, which 1 GOhm turned into a volt; 10 MOhm is 80 times Ci's impedance at 1 MHz).
 Vdd vdd 0 {vdd}
 Vref vref 0 0.3
 Vpd0 pd0s 0 0
@@ -18,15 +21,18 @@ XR vdd 0 vref innr outr nb pb pd0 vp_ota
 XSW outr vdd vgr 0 sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Cvgr vgr 0 2.2p
 Cor outr 0 0.05p
+Ccr outr cibr 1p
+XHR cibr 0 vgr 0 sg13_lv_nmos w=0.15u l=2.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 LR vgr innr 1e9
 CR innr acr 1
 VacR acr 0 dc 0 ac 1
 * ---- integrating ----
 XI vdd 0 vref inni outi nb pb pd0 vp_ota
-Cci outi vgi 1p
+Cci outi cibi 1p
+XHI cibi vdd vgi 0 sg13_lv_nmos w=0.15u l=2.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 Cvgi vgi 0 2.2p
 Coi outi 0 0.32p
-Rdci outi vgi 1e9
+Rdci outi vgi 1e7
 LI vgi inni 1e9
 CI inni aci 1
 VacI aci 0 dc 0 ac 1

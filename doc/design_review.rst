@@ -140,8 +140,15 @@ yet" means exactly that.
    * - V7
      - the Ci hold switch sits in the integrator loop but no bench holds it
      - serious
-     - not mended yet
-     - not run yet
+     - the stability and ota benches now hold Ci through vp_sw's hold switch (0.15/2.5 um), on
+       in the integrating loop and off (as a load on the virtual ground) in the reset loop; the
+       stability bench's DC resistor is 10 MOhm (1 GOhm let the switch's leakage pull the
+       output to ground at ff_hot)
+     - stability bench (schematic): integrating loop 82.7, 90.1, 67.5 deg at tt, ss_cold,
+       ff_hot (the reset loop, 61.0, 64.4, 55.6 deg, stays the worst, so ota_stability does
+       not move); ota bench: settling error after 2.5 us 2.5e-7, 3.7e-4, 1.0e-5, with the
+       switch's gate leakage into the virtual ground (about 80 pA at tt, 0.9 nA at ff_hot)
+       taken out as a drift
    * - V8
      - PD released while CLK is high gives READY at the 5th or 6th edge
      - moderate
