@@ -23,9 +23,8 @@ help:
 	@echo "make whole BENCH=impulse CORNER=tt   a whole-circuit bench of benches/whole.toml (not in CI)"
 	@echo "make tolerance-study   64-clock records under the configuration's options and relaxed ones, tt and ss_cold"
 
-# Synthesis: the HOLD flop (the only one set by PDI) is mapped alone onto a flop with a Q_N pin, so
-# that HOLD comes straight from a flop; the others take the smaller flop without Q_N. The SPICE
-# subcircuit is written from Yosys's JSON in the kit cells' port order (rtl/json2spice.py).
+# Synthesis onto sg13g2_stdcell; the SPICE subcircuit is written from Yosys's JSON in the kit cells'
+# port order (rtl/json2spice.py).
 seq: $(SEQ_BUILD)/vp_seq.spice
 
 $(SEQ_BUILD)/vp_seq.v $(SEQ_BUILD)/vp_seq.json: rtl/vp_seq.sv Makefile
@@ -33,7 +32,6 @@ $(SEQ_BUILD)/vp_seq.v $(SEQ_BUILD)/vp_seq.json: rtl/vp_seq.sv Makefile
 	@test -f $(SEQ_LIB) || { echo "seq: no Liberty at $(SEQ_LIB) (is PDK_ROOT set?)"; exit 1; }
 	yosys -q -l $(SEQ_BUILD)/yosys.log -p "read_liberty -lib $(SEQ_LIB); read_slang rtl/vp_seq.sv; \
 	  synth -top vp_seq -flatten; \
-	  dfflibmap -liberty $(SEQ_LIB) -dont_use sg13g2_dfrbpq_* t:\$$_DFF_PP1_; \
 	  dfflibmap -liberty $(SEQ_LIB); opt; \
 	  abc -liberty $(SEQ_LIB); opt_merge -share_all; opt_clean -purge; check -assert; \
 	  tee -o $(SEQ_BUILD)/stat.txt stat -liberty $(SEQ_LIB); \

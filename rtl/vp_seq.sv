@@ -11,8 +11,7 @@ module vp_seq (
 );
     logic       s1, s2;   // reset synchroniser: asynchronous assert, synchronous release
     logic [1:0] cnt;      // clocks counted after s2 rose, saturating at 3
-    logic       ready_q;  // drives READY
-    logic       hold_q;   // drives HOLD
+    logic       ready_q;  // drives READY, and HOLD through one inverter
 
     // The terminal count: READY is sticky once reached, until PDI.
     logic ready_d;
@@ -24,17 +23,15 @@ module vp_seq (
             s2      <= 1'b0;
             cnt     <= 2'd0;
             ready_q <= 1'b0;
-            hold_q  <= 1'b1;
         end else begin
             s1      <= ~PDI;     // = 1 out of reset; uses the RESET_B net, so no tie cell
             s2      <= s1;
             if (!s2)              cnt <= 2'd0;
             else if (cnt != 2'd3) cnt <= cnt + 2'd1;
             ready_q <= ready_d;
-            hold_q  <= ~ready_d;
         end
     end
 
     assign READY = ready_q;
-    assign HOLD  = hold_q;
+    assign HOLD  = ~ready_q;  // an inverter on a flop's output: no glitch
 endmodule

@@ -105,12 +105,12 @@ module tb_seq;
 
     // Force every state flop to a random value (illegal ones included) with PDI low.
     task automatic force_state();
-        logic [5:0] v;
-        v = 6'(rnd());
+        logic [4:0] v;
+        v = 5'(rnd());
         force dut.s1 = v[0]; force dut.s2 = v[1]; force dut.cnt = v[3:2];
-        force dut.ready_q = v[4]; force dut.hold_q = v[5];
+        force dut.ready_q = v[4];
         #0.5;
-        release dut.s1; release dut.s2; release dut.cnt; release dut.ready_q; release dut.hold_q;
+        release dut.s1; release dut.s2; release dut.cnt; release dut.ready_q;
         known = 1'b0; timed = 1'b0; budget = 6; edges_since_force = 0; prev_ready = READY; forced++;
     endtask
 
