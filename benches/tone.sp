@@ -42,6 +42,8 @@ CRDY READY 0 5f
 .save v(vout)
 .tran 20n {tedge0+201*tclk} 0 50n
 .control
+* the configuration's options throughout: every looser set tried stopped with "timestep too small"
+* sooner or later (doc/notes/newton-overshoot-stack-nodes.md)
 run
 wrdata vout.txt v(vout)
 .endc

@@ -2,6 +2,8 @@
 # usage: benches/whole.sh DECK NAME[:PARAM=VALUE,...] ... -- MEASURE COMMAND
 # One folder a run under $SIGNOFF_DIR, one ngspice thread each, side by side; NAME/vout.txt is what
 # the deck writes, and the measure command runs in the project root once every run has ended well.
+# A deck may also write its own figures to NAME/figures.txt (lines "name = number"): they are
+# printed before the measure command's.
 set -euo pipefail
 deck=$1; shift
 runs=()
@@ -32,7 +34,7 @@ for run in "${runs[@]}"; do
       echo "${run#*:}" | tr ',' '\n' | sed 's/^/.param /'
     fi
   } > "$dir/run.sp"
-  (cd "$dir" && exec ngspice -b run.sp > run.log 2>&1) &
+  (cd "$dir" && t0=$(date +%s) && ngspice -b run.sp > run.log 2>&1 && echo "$(( $(date +%s) - t0 ))" > seconds) &
   pids+=($!)
 done
 
@@ -48,4 +50,10 @@ for i in "${!pids[@]}"; do
   fi
 done
 [ $status -eq 0 ] || exit $status
+# figures a deck wrote itself (name = number), then the measure command's
+for run in "${runs[@]}"; do
+  name=${run%%:*}
+  echo "whole.sh: $name took $(cat "$SIGNOFF_DIR/$name/seconds") s" >&2
+  if [ -f "$SIGNOFF_DIR/$name/figures.txt" ]; then cat "$SIGNOFF_DIR/$name/figures.txt"; fi
+done
 exec "$@"

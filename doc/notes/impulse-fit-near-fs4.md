@@ -29,7 +29,25 @@ Om pinned to the joint fit's and the phase held within 0.5 rad: tt 0.99980 and 0
 whose paths start at -0.78 rad) and the weak-path cases then fail; held within 1.2 rad, ff_hot read
 1.0014 again. Not kept: the fit in the repository is the one the tests pass.
 
+Then one fit of both paths at once, one centre and one phase for the two (the resonance is one,
+so the shared phase ties each path's sine term to the other path's samples), a radius and an
+amplitude for each path, and each path's common-mode term. All 29 tests passed with it; on the
+64-clock records it read, for paths A and B:
+
+| variant | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| one settling factor q for both paths | 1.00059, 0.99931 | 0.99989, 0.99955 | 1.00044, 0.99465 |
+| each half with its own gain | 1.00066, 0.99933 | 0.99998, 0.99960 | 1.00082, 0.99489 |
+| each half's gain, each path its own q | 0.99885, 1.00022 | 0.99999, 0.99961 | 1.00090, 0.99498 |
+
+The records themselves say otherwise: each path's differential, (P + N)/2 formed from its two
+halves, decays at 0.99976 (A) and 0.99978 (B) a clock at tt, and the common mode of path B ramps
+by 0.3 mV over the record while path A's settles towards -2.3 mV. The extra terms (each half's
+gain, each path's q) give the fit as many ways to trade as they take away, so none of the three
+was kept.
+
 ## Open
-A per-path model of the two halves (P and N read in turn, each with its own decay), tested on
-synthetic records with unequal halves, and then the records read again. Until then the per-path
+A per-path reading that the records can't bend: for instance the envelope of each path's
+differential (P + N)/2, with the phase of the joint fit, tested on synthetic records whose halves
+differ in gain and common mode, and then the records read again. Until then the per-path
 radii of the records are not taken as the circuit's; signoff/pending says so.

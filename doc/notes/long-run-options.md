@@ -19,15 +19,34 @@ of the options or the netlist:
 | records at tt, ss_cold, ff_hot, 64 clocks, six runs | the configuration's options | none stopped |
 
 ## Cause
-Not found. The node that ngspice names (CLK, PD or VIN) is only the lowest-numbered node that
-failed: these pins come first in every deck. Moving one line of the deck, and so the matrix order,
-cleared one case, so we take it for a numerical fault of the solve near a logic edge, which then
-collapses the step to 1e-19 s. More Newton iterations (itl4 30 or 100) did not clear it.
+Newton overshoot at logic nodes with no limiting in the kit's OSDI MOS model, then retries from a
+diverged iterate: newton-overshoot-stack-nodes.md. The node that ngspice names (CLK, PD or VIN) is
+only the first node of a solution that is NaN everywhere.
+
+## Relaxed after READY
+The configuration's options up to 45 us (READY at 37.5 us), then looser ones set with `stop`,
+`option` and `resume` in the deck's .control (ngspice takes the new options on resume). Schematic,
+scratch decks from the record bench, runs side by side; accuracy against the configuration's
+options over 12 clocks at tt (SH, RD and the counter's edges; VOUT at the sampling instants):
+
+| options after READY (gear, rshunt kept) | points a clock | accuracy, 12 clocks at tt | long runs |
+|---|---|---|---|
+| configuration's (reltol 1e-4, vntol 1e-5, chgtol 1e-15, trtol 1) | 1 387 | reference | none stopped (all records) |
+| reltol 1e-4, chgtol 1e-14, trtol 7 | 491 | edges within 0.64 ns, VOUT within 0.04 mV | stopped at 182.60 us (tt) and 92.62 us (ss_cold) |
+| reltol 3e-4, chgtol 1e-15, trtol 7 | 580 | edges within 0.28 ns, VOUT within 0.07 mV | not run further |
+| reltol 1e-4, chgtol 1e-15, trtol 7 | 786 | - | stopped at 87.5 us (tt) |
+| reltol 1e-4, chgtol 1e-14, trtol 1 | 817 | - | stopped at 62.5 us (tt) |
+| reltol 2e-4, chgtol 1e-14, trtol 7 | 435 | - | stopped at 77.5 us (tt) |
+| ngspice's defaults, from power-up | 249 | the counter stops after 2 clocks (VOUT frozen) | - |
+| ngspice's defaults, CLK drawn with a point every 1 ns for 50 ns and 4 ns for 450 ns after each edge | 1 570 | - | 30 clocks ran at tt, ss_cold, ff_hot |
+
+No looser set ran a 200-clock bench through, and the one that ran (the drawn CLK) costs more
+points than the configuration's.
 
 ## Fix
 None yet. The long benches keep the configuration's options, at about 1 300 points a clock and
-some 3 h for a 200-clock run, so they stay outside CI (benches/whole.toml) and their rows stay
-pending. The clock is drawn as ten 1 ns segments in the long decks, which cleared the case at
+some 3 h for a 200-clock run with eight runs side by side, so they stay outside CI
+(benches/whole.toml) and their rows stay pending. The clock is drawn as ten 1 ns segments in the long decks, which cleared the case at
 32.5 us but not the tone's at 182.5 us. First order (maxord 1) cleared the cases it was tried on
 but needs about three times the time points, which is slower than the configuration's options.
 
