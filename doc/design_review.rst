@@ -97,11 +97,15 @@ yet" means exactly that.
    * - V1
      - a 207-clock run costs 2 to 2.5 h of CPU, so no whole-circuit row runs in CI
      - serious
-     - not mended: sequencer clock stopped after READY, one rhigh for VREFQ, KLU in the long decks,
-       tone and idle side by side (benches/whole.sh); reltol and vntol at their defaults halve the
-       points but stop with "timestep too small" (doc/notes/long-run-options.md)
+     - not mended: sequencer clock stopped after READY and five flops in place of six, one rhigh
+       for VREFQ, KLU in the long decks, the two runs of the tone and impulse benches side by side
+       (benches/whole.sh). Looser options cut the points to 250 to 800 a clock but stop with
+       "timestep too small": the kit's OSDI MOS model has no Newton limiting, and a step across a
+       logic edge throws a logic node to volts (doc/notes/newton-overshoot-stack-nodes.md)
      - 64-clock records at tt: about 1 300 points a clock, about 9.6 s a us with eight runs side
-       by side, so a 200-clock run is about 3 h. No whole-circuit row runs in CI yet
+       by side, so a 200-clock run is about 3 h. Options relaxed after READY: every set tried
+       stopped within 200 clocks (doc/notes/long-run-options.md). No whole-circuit row runs in CI
+       yet
    * - V2
      - the logic's state depends on the time step
      - serious

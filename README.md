@@ -47,8 +47,8 @@ Set-up, from a clone on this kind of machine (the IHP kit in $PDK_ROOT, ORFS in 
     make test                                             # the tests (pytest: model/)
     make whole BENCH=impulse CORNER=tt                    # the main job
 
-The last command is the impulse bench of the whole circuit at tt, two 207-clock transients; it is
-not in CI yet (see "CI time").
+The last command is the impulse bench of the whole circuit at tt, two 207-clock transients side by
+side (benches/whole.sh); it is not in CI yet (see "CI time").
 
 ## Results
 
@@ -84,7 +84,8 @@ meet them.
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI (seq) |
 | flow: route violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 3998.4, 0.135 | | | CI (flow) |
 | OTA A0, worst over 0.1-0.5 V out (budget) | >= 70 dB | 65.9 | 75.8 | 48.0 | block (ota) |
-| OTA GBW, slew with its load (budget at ss_cold) | >= 1.5 MHz, 0.5 V/us | 8.7, 1.15 | 6.3, 0.65 | 11.4, 2.12 | block (ota) |
+| OTA GBW, slew with its load, Ci through its hold switch (budget at ss_cold) | >= 1.5 MHz, 0.5 V/us | 16.6, 1.48 | 11.7, 0.67 | 21.4, 3.16 | block (ota) |
+| OTA phase margin, integrating loop with the hold switch (V7) | - | 82.7 | 90.1 | 67.5 | block (stability) |
 | OTA supply current (budget 2.8 uA at tt) | - | 3.24 | 1.55 | 7.36 | block (ota) |
 | bias current | - | 0.359 | 0.173 | 0.815 | block (startup) |
 | clock generator: non-overlap gaps | 50 - 150 ns | 85.4 - 110.6 | 152.3 - 178.3 | 41.8 - 74.0 | block (clkgen) |
@@ -104,9 +105,11 @@ One whole-circuit transient costs, under the configuration's options (gear, relt
 vntol 1e-5, chgtol 1e-15), about 1 300 time points a clock: the 64-clock records at tt took about
 58 minutes each with eight runs side by side on this 8-core machine (362.5 us, about 9.6 s a us).
 A 200-clock impulse or tone run is therefore about 3 h, and the impulse at three corners and 20
-seeds is far beyond CI's 120 minutes. With reltol and vntol at ngspice's defaults a clock costs
-about 630 points, but every long run so far stopped with "timestep too small" at some CLK edge
-(doc/notes/long-run-options.md), so CI can't rely on it. Timed (schematic, one ngspice thread a run):
+seeds is far beyond CI's 120 minutes. Every looser set of options tried, also one switched in only after READY, stopped
+with "timestep too small" within 200 clocks: the kit's MOS model has no Newton limiting in ngspice,
+so a step across a logic edge can throw a logic node to volts, and ngspice retries from there until
+the solution is NaN (doc/notes/newton-overshoot-stack-nodes.md, doc/notes/long-run-options.md). A
+PSP evaluation costs about 9 us and a time point about 4.6 iterations over some 600 MOS. Timed (schematic, one ngspice thread a run):
 
 | run | circuit time | wall time a run | s per us |
 |---|---|---|---|
