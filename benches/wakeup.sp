@@ -1,7 +1,8 @@
-* wakeup: the whole Veepath macro on transistors. It wakes once from a clean start (the reference),
-* resonates at full scale after a 50 kHz burst, is put to sleep with PD at a peak, and is released
-* at one of four fixed CLK phases (20 ns before and after a rising edge, mid-high, mid-low; review
-* R7), one run each with one mismatch draw. model/measure.py prints the worst of the four runs:
+wakeup: whole Veepath macro on transistors, woken twice: from a clean start and after a burst
+* It wakes once from a clean start (the reference), resonates at full scale after a 50 kHz burst,
+* is put to sleep with PD at a peak, and is released at one of four fixed CLK phases (trel: 20 ns
+* before and after a rising edge, mid-high, mid-low; review R7, R8), one run each with one mismatch
+* draw, side by side through benches/whole.sh. model/measure.py prints the worst of the four runs:
 * t_ready_us (release to READY), settle_mv (OTA outputs at READY against their reset level) and
 * residue_mv (VOUT over 8 clocks after READY against the clean wake-up, VIN at VREF).
 .include $ROOT/netlist/veepath.spice
@@ -38,19 +39,6 @@ CRDY READY 0 5f
 .control
 set wr_singlescale
 save v(vout) v(ready) v(xdut.xpa.out_p) v(xdut.xpa.out_n) v(xdut.xpb.out_p) v(xdut.xpb.out_n)
-* release 20 ns before edge 39, 20 ns after it, mid-high and mid-low
 tran 10n 280u 0 50n
-wrdata wake1.txt v(vout) v(ready) v(xdut.xpa.out_p) v(xdut.xpa.out_n) v(xdut.xpb.out_p) v(xdut.xpb.out_n)
-alterparam trel=197.52u
-reset
-tran 10n 280u 0 50n
-wrdata wake2.txt v(vout) v(ready) v(xdut.xpa.out_p) v(xdut.xpa.out_n) v(xdut.xpb.out_p) v(xdut.xpb.out_n)
-alterparam trel=198.75u
-reset
-tran 10n 280u 0 50n
-wrdata wake3.txt v(vout) v(ready) v(xdut.xpa.out_p) v(xdut.xpa.out_n) v(xdut.xpb.out_p) v(xdut.xpb.out_n)
-alterparam trel=201.25u
-reset
-tran 10n 280u 0 50n
-wrdata wake4.txt v(vout) v(ready) v(xdut.xpa.out_p) v(xdut.xpa.out_n) v(xdut.xpb.out_p) v(xdut.xpb.out_n)
+wrdata vout.txt v(vout) v(ready) v(xdut.xpa.out_p) v(xdut.xpa.out_n) v(xdut.xpb.out_p) v(xdut.xpb.out_n)
 .endc
