@@ -31,7 +31,7 @@ options over 12 clocks at tt (SH, RD and the counter's edges; VOUT at the sampli
 
 | options after READY (gear, rshunt kept) | points a clock | accuracy, 12 clocks at tt | long runs |
 |---|---|---|---|
-| configuration's (reltol 1e-4, vntol 1e-5, chgtol 1e-15, trtol 1) | 1 387 | reference | none stopped (all records) |
+| configuration's (reltol 1e-4, vntol 1e-5, chgtol 1e-15, trtol 1) | 1 387 | reference | the records ran through; the tone bench's idle run stopped at 107.5 us (tt) |
 | reltol 1e-4, chgtol 1e-14, trtol 7 | 491 | edges within 0.64 ns, VOUT within 0.04 mV | stopped at 182.60 us (tt) and 92.62 us (ss_cold) |
 | reltol 3e-4, chgtol 1e-15, trtol 7 | 580 | edges within 0.28 ns, VOUT within 0.07 mV | not run further |
 | reltol 1e-4, chgtol 1e-15, trtol 7 | 786 | - | stopped at 87.5 us (tt) |
@@ -46,7 +46,11 @@ points than the configuration's.
 ## Fix
 None yet. The long benches keep the configuration's options, at about 1 300 points a clock and
 some 3 h for a 200-clock run with eight runs side by side, so they stay outside CI
-(benches/whole.toml) and their rows stay pending. The clock is drawn as ten 1 ns segments in the long decks, which cleared the case at
+(benches/whole.toml) and their rows stay pending. Even these options are not immune: the idle run
+of the tone bench at tt stopped with "timestep too small" at 107.5 us (a rising CLK edge), where
+some 4 000 us of earlier whole-circuit runs under them had run through. A run is deterministic, so
+the same deck stops at the same point again; its rerun here drew the largest step as 45 ns in
+place of 50 ns. The clock is drawn as ten 1 ns segments in the long decks, which cleared the case at
 32.5 us but not the tone's at 182.5 us. First order (maxord 1) cleared the cases it was tried on
 but needs about three times the time points, which is slower than the configuration's options.
 
