@@ -76,7 +76,7 @@ meet them.
 | READY after PD falls, clean start | <= 40 us | 27.5 | 27.5 | 27.5 | record (one release phase) |
 | 50 kHz tone, gain after 200 clocks | >= 30 dB | not run | - | - | tone bench (benches/whole.toml) |
 | power-down current at 105 C | <= 200 nA | 25.9 | 6.9 | 129.3 | CI (powerdown) |
-| sequencer leakage at 105 C (stretch, reported) | - | 46.4 | 5.8 | 283.8 | CI (powerdown) |
+| sequencer leakage at 105 C (stretch, reported; five flops) | - | 40.0 | 5.0 | 244.5 | CI (powerdown) |
 | VREF pin in HOLD, last 7 us (own row, V6) | <= 0.5 mV | 0.003 | 0.002 | 0.007 | CI (hold) |
 | hold caps Ch from their outputs as HOLD ends (own row, V3) | <= 5 mV | 0.0 | 0.0 | 0.0 | CI (hold) |
 | OTA phase margin in reset, worst setting | >= 55 deg | 61.0 | 64.4 | 55.6 | CI (stability) |
@@ -125,7 +125,8 @@ CI runs what fits:
 | seq bench (Verilator, Icarus) | 1 | under 1 min |
 | flow (ORFS, ihp-sg13g2, NUM_CORES = 2) | 1 | about 1.5 min |
 | powerdown, three corners at 105 C | 3 | about 12 min |
-| whole CI (bash .ci/run on a clean clone, empty HOME, 8 cores) | | 877 s |
+| faults (the logic's planted fault against the seq bench) | 1 | under 1 min |
+| whole CI (bash .ci/run on a clean clone, empty HOME, 8 cores, with four whole-circuit runs of benches/whole.toml beside it) | | 869 s |
 
 The impulse, tone, wakeup and path benches are in benches/whole.toml and run by hand
 (`make whole BENCH=impulse CORNER=tt`); their rows stand in signoff/pending with the recorded
