@@ -126,7 +126,7 @@ CI runs what fits:
 | flow (ORFS, ihp-sg13g2, NUM_CORES = 2) | 1 | about 1.5 min |
 | powerdown, three corners at 105 C | 3 | about 12 min |
 | faults (the logic's planted fault against the seq bench) | 1 | under 1 min |
-| whole CI (bash .ci/run on a clean clone, empty HOME, 8 cores, with four whole-circuit runs of benches/whole.toml beside it) | | 869 s |
+| whole CI (bash .ci/run on a clean clone, empty HOME, 8 cores, with six whole-circuit runs by hand beside it) | | 869 s |
 
 The impulse, tone, wakeup and path benches are in benches/whole.toml and run by hand
 (`make whole BENCH=impulse CORNER=tt`); their rows stand in signoff/pending with the recorded
