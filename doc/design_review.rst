@@ -53,7 +53,9 @@ yet" means exactly that.
      - wake-up measured at one phase from a clean start
      - moderate
      - wakeup bench: PD at a burst peak, four release phases, residue_mv
-     - not run yet
+     - wakeup bench at tt (schematic, four runs side by side): READY 25.02, 29.98, 28.75, 26.25 us
+       after release (20 ns before and after a rising edge, mid-high, mid-low), settle 0.0004 mV,
+       residue 0.0006 mV; ss_cold and ff_hot not run
    * - R8
      - a PD runt reaches the bias but not the sequencer
      - serious
@@ -158,8 +160,9 @@ yet" means exactly that.
      - moderate
      - PD is taken by the clock generator only while CLK is low (latch PDL), so CKS and C0 start
        on a full rising edge
-     - release phases in the wakeup bench not run yet; the clkgen bench shows CKS's 5 edges
-       awake and none after READY at every corner
+     - wakeup bench at tt: READY on the 6th rising edge after release at all four phases (25.02 us
+       when the release is 15 ns ahead of an edge, which counts, 29.98 us when it is 25 ns after
+       one); the clkgen bench shows CKS's 5 edges awake and none after READY at every corner
    * - V9
      - PDI drives about 1 pF, not 60 fF
      - moderate
