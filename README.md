@@ -59,7 +59,8 @@ Runs: "CI" is `signoff run signoff/veepath.toml` (its figures are in build/signo
 after `bash .ci/run`); "block" is `signoff sim signoff/veepath.toml BENCH` at each corner; "record"
 is the whole circuit on transistors in benches/record.sp, one transient a point, 64 clocks after
 READY, under the configuration's options (see "Recorded runs"), read by model/measure.py with the
-fit's common-mode term. The records were made before the V6, V9 and V3 changes of the netlists,
+fit's common-mode term; "by hand" is a bench of benches/whole.toml run once with `signoff sim
+benches/whole.toml BENCH --corner tt --schematic --samples 0`. The records were made before the V6, V9 and V3 changes of the netlists,
 which act only in HOLD and on PD's edges. The per-path fit does not settle near fs/4 on these
 records (doc/notes/impulse-fit-near-fs4.md); the joint fit and the samples agree with each other. A record is shorter than the bench that a row names (207 clocks for the
 impulse, 201 for the tone), so its figures stand beside the rows in signoff/pending and do not
