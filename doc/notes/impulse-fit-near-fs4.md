@@ -46,6 +46,23 @@ by 0.3 mV over the record while path A's settles towards -2.3 mV. The extra term
 gain, each path's q) give the fit as many ways to trade as they take away, so none of the three
 was kept.
 
+Each path's differential, D(j) = (s(2j) - s(2j+1))/2 from its own samples s (the P half less
+the N half, which cancels the common mode), with a straight line through log |D| (scratch script,
+not in the project): per clock, path A and B
+
+| corner | path A | path B | joint fit |
+|---|---|---|---|
+| tt | 0.99976 | 0.99977 | 0.99977 |
+| ss_cold | 0.99987 | 0.99987 | 0.99987 |
+| ff_hot | 0.99413 | 0.99709 | 0.99578 |
+
+This reading is only good while the resonance hardly turns over the record (fc within some 50 Hz
+of fs/4 here); the R4 case (fc 50 150 Hz) turns by about 1 rad, so a fit must carry the turn.
+Carrying it with the joint fit's centre and phase kept the records (tt 0.99977 and 0.99977) but
+read the synthetic weak-path case as 0.99233 and 0.99659 (true 0.985 and 0.998: the joint centre
+is biased when the paths differ); with the centre and phase of the two-path fit above, the
+synthetic cases came out exact but the tt record read 0.99933 and 1.00061.
+
 ## Open
 A per-path reading that the records can't bend: for instance the envelope of each path's
 differential (P + N)/2, with the phase of the joint fit, tested on synthetic records whose halves
