@@ -27,6 +27,14 @@ iterations of about 5.6 ms, every PSP device evaluated each time, as ngspice's O
 never bypassed). The relaxed options stop with "timestep too small" (long-run-options.md), so a
 200-clock run still takes about 3 h.
 
-**Open.** Fewer devices in the run (about 230 of the 570 MOS are the sequencer's kit cells, idle
-after READY), delay cells whose output stage switches fast, and the cause of the "timestep too
-small" stops, which would halve the time.
+**Since.** The sequencer has five flops in place of six (194 MOS in place of 228). A PSP
+evaluation, timed by wrapping the kit's OSDI eval function (12 us of the macro at ss_cold from
+power-up), costs 8.5 to 11 us, about two thirds of the CPU time; the kit's Verilog-A recompiled
+here (generic and x86-64-v3 targets) was no faster. The cause of the "timestep too small" stops is
+known (newton-overshoot-stack-nodes.md), but no looser set of options ran 200 clocks through
+(long-run-options.md). The tone bench's runs at tt took 10 to 12 s a us with two to six
+whole-circuit runs side by side, so a 201-clock run is about 3 h.
+
+**Open.** Fewer devices and fewer logic edges a clock in the run (each edge costs some 20 time
+points under the configuration's options, and about 60 nodes switch a clock), and a way past the
+missing Newton limiting that would let the options relax.
