@@ -35,6 +35,6 @@ known (newton-overshoot-stack-nodes.md), but no looser set of options ran 200 cl
 (long-run-options.md). The tone bench's runs at tt took 10 to 12 s a us with two to six
 whole-circuit runs side by side, so a 201-clock run is about 3 h.
 
-**Open.** Fewer devices and fewer logic edges a clock in the run (each edge costs some 20 time
-points under the configuration's options, and about 60 nodes switch a clock), and a way past the
-missing Newton limiting that would let the options relax.
+**Open.** Fewer devices and fewer logic edges a clock in the run (the time points gather at the
+logic's edges, above), and a way past the missing Newton limiting that would let the options
+relax.
