@@ -53,9 +53,9 @@ yet" means exactly that.
      - wake-up measured at one phase from a clean start
      - moderate
      - wakeup bench: PD at a burst peak, four release phases, residue_mv
-     - wakeup bench at tt (schematic, four runs side by side): READY 25.02, 29.98, 28.75, 26.25 us
-       after release (20 ns before and after a rising edge, mid-high, mid-low), settle 0.0004 mV,
-       residue 0.0006 mV; ss_cold and ff_hot not run
+     - wakeup bench at tt and ff_hot (schematic, four runs side by side): READY 25.02, 29.98,
+       28.75, 26.25 us after release at both (20 ns before and after a rising edge, mid-high,
+       mid-low), settle 0.0004 and 0.0016 mV, residue 0.0006 and 0.0003 mV; ss_cold not run
    * - R8
      - a PD runt reaches the bias but not the sequencer
      - serious

@@ -75,8 +75,8 @@ meet them.
 | peak gain at fs/4, joint radius and worse gain | >= 30 dB | 66.6 | 71.7 | 41.4 | record |
 | active supply current | <= 20 uA (stretch 10) | 14.18 | 6.95 | 32.26 | record |
 | READY after PD falls, clean start | <= 40 us | 27.5 | 27.5 | 27.5 | record (one release phase) |
-| READY after PD falls, worst of four release phases after a burst | <= 40 us | 29.98 | - | - | wakeup bench by hand (benches/whole.toml) |
-| OTA outputs at READY against reset, worst of four phases | <= 5 mV | 0.0004 | - | - | wakeup bench by hand |
+| READY after PD falls, worst of four release phases after a burst | <= 40 us | 29.98 | - | 29.98 | wakeup bench by hand (benches/whole.toml) |
+| OTA outputs at READY against reset, worst of four phases | <= 5 mV | 0.0004 | - | 0.0016 | wakeup bench by hand |
 | 50 kHz tone, gain after 200 clocks | >= 30 dB | not run | - | - | tone bench (benches/whole.toml) |
 | power-down current at 105 C | <= 200 nA | 25.9 | 6.9 | 129.3 | CI (powerdown) |
 | sequencer leakage at 105 C (stretch, reported; five flops) | - | 40.0 | 5.0 | 244.5 | CI (powerdown) |
@@ -97,7 +97,7 @@ meet them.
 | PD receiver: hysteresis, PDI 10-90 % rise with its 1 pF | - | 311 mV, 6.3 ns | 361 mV, 7.1 ns | 291 mV, 5.9 ns | block (pdrx) |
 
 Not yet measured on the whole circuit: the tone bench's 200-clock runs (function_typical), the
-wake-up at ss_cold and ff_hot, the 20-seed mismatch runs, the image and
+wake-up at ss_cold, the 20-seed mismatch runs, the image and
 noise rows (model), the drawn path. Every record raised READY 37.5 us after the supply ramp,
 27.5 us after PD falls, at every corner under the configuration's options, and so did a 137.5-us
 scratch run at tt under the relaxed set (the logic counts the same).
@@ -119,6 +119,7 @@ PSP evaluation costs about 9 us and a time point about 4.6 iterations over some 
 | record at tt, configuration's options, eight runs side by side | 362.5 us | about 58 min | 9.6 |
 | powerdown bench in CI, three corners side by side | 280 us | about 12 min | 2.6 |
 | wakeup bench at tt, four runs side by side with up to five more whole-circuit runs and CI | 280 us | 50 to 52 min | 10.8 |
+| wakeup bench at ff_hot, four runs side by side with two more whole-circuit runs | 280 us | 38 min | 8.2 |
 
 CI runs what fits:
 
