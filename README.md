@@ -77,7 +77,7 @@ meet them.
 | READY after PD falls, clean start | <= 40 us | 27.5 | 27.5 | 27.5 | record (one release phase) |
 | READY after PD falls, worst of four release phases after a burst | <= 40 us | 29.98 | - | 29.98 | wakeup bench by hand (benches/whole.toml) |
 | OTA outputs at READY against reset, worst of four phases | <= 5 mV | 0.0004 | - | 0.0016 | wakeup bench by hand |
-| 50 kHz tone, gain after 200 clocks | >= 30 dB | not run | - | - | tone bench (benches/whole.toml) |
+| 50 kHz tone, gain after 200 clocks | >= 30 dB | not measured (38.0 with the idle line not subtracted) | - | - | tone bench by hand: idle run unfinished |
 | power-down current at 105 C | <= 200 nA | 25.9 | 6.9 | 129.3 | CI (powerdown) |
 | sequencer leakage at 105 C (stretch, reported; five flops) | - | 40.0 | 5.0 | 244.5 | CI (powerdown) |
 | VREF pin in HOLD, last 7 us (own row, V6) | <= 0.5 mV | 0.003 | 0.002 | 0.007 | CI (hold) |
@@ -120,6 +120,7 @@ PSP evaluation costs about 9 us and a time point about 4.6 iterations over some 
 | powerdown bench in CI, three corners side by side | 280 us | about 12 min | 2.6 |
 | wakeup bench at tt, four runs side by side with up to five more whole-circuit runs and CI | 280 us | 50 to 52 min | 10.8 |
 | wakeup bench at ff_hot, four runs side by side with two more whole-circuit runs | 280 us | 38 min | 8.2 |
+| tone bench at tt, the tone run, with one to five more whole-circuit runs and CI beside it | 1042.5 us | 181 min | 10.4 |
 
 CI runs what fits:
 
