@@ -120,7 +120,7 @@ PSP evaluation costs about 9 us and a time point about 4.6 iterations over some 
 | powerdown bench in CI, three corners side by side | 280 us | about 12 min | 2.6 |
 | wakeup bench at tt, four runs side by side with up to five more whole-circuit runs and CI | 280 us | 50 to 52 min | 10.8 |
 | wakeup bench at ff_hot, four runs side by side with two more whole-circuit runs | 280 us | 38 min | 8.2 |
-| tone bench at tt, the tone run, with one to five more whole-circuit runs and CI beside it | 1042.5 us | 181 min | 10.4 |
+| tone bench at tt, the tone run, with one to eight more whole-circuit runs (and once CI) beside it | 1042.5 us | 181 min | 10.4 |
 
 CI runs what fits:
 
