@@ -9,8 +9,9 @@ vp_ota stability bench: loop gain in unity-gain reset and in the integrating con
 *  XI: integrating. Ci = 1 pF from OUT to the virtual ground through vp_sw's hold switch (XMCP,
 *      0.15/2.5 um, gate at VDDA: about 100 kOhm in the loop, review V7), 2.2 pF on the virtual
 *      ground, 0.32 pF on OUT (common-mode hold cap, next stage, wire); beta about 1/3.2. A 10 MOhm
-*      resistor OUT to the virtual ground gives the DC point (the hold switch's junctions leak some
-*      nA at 105 C, which 1 GOhm turned into a volt; 10 MOhm is 80 times Ci's impedance at 1 MHz).
+*      resistor OUT to the virtual ground gives the DC point (the hold switch leaks about 1 nA into
+*      the virtual ground at ff_hot, which 1 GOhm turned into a volt; 10 MOhm is 80 times Ci's
+*      impedance at 1 MHz).
 Vdd vdd 0 {vdd}
 Vref vref 0 0.3
 Vpd0 pd0s 0 0
