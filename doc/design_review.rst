@@ -142,7 +142,9 @@ yet" means exactly that.
      - the middles are driven by TM = CI, not in HOLD and never with RST (vp_clkgen, vp_sw)
      - hold bench (in CI, own row vref_in_hold <= 0.5 mV): VREF over the last 7 us of HOLD within
        0.002, 0.004, 0.006 mV of its source at ss_cold, tt, ff_hot; 2.47 and 5.94 mV at ss_cold
-       and tt before the change. clkgen bench checks TM against RST over the whole run
+       and tt before the change. clkgen bench checks TM against RST over the whole run. Planted
+       fault sw_middle_on_ci (the middles' gates back on CI) reads 5.92 mV at tt and is caught by
+       signoff's faults check (vref_in_hold, three corners)
    * - V7
      - the Ci hold switch sits in the integrator loop but no bench holds it
      - serious

@@ -131,7 +131,7 @@ CI runs what fits:
 | seq bench (Verilator, Icarus) | 1 | under 1 min |
 | flow (ORFS, ihp-sg13g2, NUM_CORES = 2) | 1 | about 1.5 min |
 | powerdown, three corners at 105 C | 3 | about 12 min |
-| faults (the logic's planted fault against the seq bench) | 1 | under 1 min |
+| faults: the logic's planted fault against the seq bench; the T-switch middles on CI against the hold bench (signoff reruns the clean benches first) | 1 + 10 | about 21 min with two helpers' runs beside it |
 | whole CI (bash .ci/run on a clean clone, empty HOME, 8 cores, with six whole-circuit runs by hand beside it) | | 869 s |
 
 The impulse, tone, wakeup and path benches are in benches/whole.toml and run by hand
