@@ -31,7 +31,12 @@ the supplies ramp.
 The kit's MOS model is PSP compiled by OpenVAF and has no Newton limiting in ngspice (no $limit),
 unlike ngspice's built-in MOS models. A node between two transistors that are both off holds a few
 0.1 fF and sees pA of conductance, and a gate's output holds 1 to 3 fF, so when a time step spans
-the start of a logic edge the linearised step there is volts. The configuration's options (reltol 1e-4, trtol 1, chgtol 1e-15)
+the start of a logic edge the linearised step there is volts. In a time step h a node of capacitance C offers C/h to the linearised system: 2 fF at the
+50 ns largest step is 40 nS, so a gate that starts to switch inside that step, with about 1 uA,
+puts its output some 25 V away in the first iterate; at a 1 ns step the same error is 0.5 V. The
+steps grow to the largest step between CLK edges, and the RC-delayed edges of the non-overlap
+generator (about 100 ns after each CLK edge) come without a breakpoint, which is where the relaxed
+runs stopped. The configuration's options (reltol 1e-4, trtol 1, chgtol 1e-15)
 keep every step at an edge small enough that this stays small; every looser set tried stopped
 sooner or later, and the retry from the last iterate turns one bad iterate into a dead run.
 
