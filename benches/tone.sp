@@ -13,13 +13,7 @@ tone: whole Veepath macro on transistors, a 1 mV tone on VIN for 200 clocks
 * supplies ramp in 2 us with PD high (no power-on reset inside)
 VDDA VDDA 0 PWL(0 0 2u {vdd})
 VDDD VDDD 0 PWL(0 0 2u {vdd})
-* CLK: 200 kHz, 10 ns edges drawn as ten 1 ns segments, which keeps each time step inside an edge
-* to 1 ns (doc/notes/long-run-options.md)
-VCLK CLKS 0 PWL(0 0 2.5u 0 2501n {0.1*vdd} 2502n {0.2*vdd} 2503n {0.3*vdd} 2504n {0.4*vdd} 2505n
-+ {0.5*vdd} 2506n {0.6*vdd} 2507n {0.7*vdd} 2508n {0.8*vdd} 2509n {0.9*vdd} 2510n {1*vdd} 5u {vdd}
-+ 5001n {0.9*vdd} 5002n {0.8*vdd} 5003n {0.7*vdd} 5004n {0.6*vdd} 5005n {0.5*vdd} 5006n {0.4*vdd}
-+ 5007n {0.3*vdd} 5008n {0.2*vdd} 5009n {0.1*vdd} 5010n {0*vdd} 7.5u 0) r=2.5u
-RCLK CLKS CLK 1k
+.include $ROOT/benches/clock.inc
 VPD PDS 0 PWL(0 0 2u {vdd} 10u {vdd} 10.01u 0)
 RPD PDS PD 1k
 * 45 degrees at the sampling edges (the tone starts 2.5 us before edge 0), so both paths take
