@@ -87,6 +87,13 @@ clean-seq:
 clean-flow:
 	rm -rf build/flow
 
+# ---- the drawn path (layout/vp_path.py) ----
+.PHONY: layout
+layout: build/layout/vp_path.gds
+
+build/layout/vp_path.gds: layout/vp_path.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vp_path.py
+
 # ---- tests of the project's own code (the README's test command) ----
 .PHONY: test
 test:
