@@ -1,5 +1,6 @@
 # Design failures met
 
-One note a failure, with its cause and fix (or, where there is none yet, what was looked at). Every
-figure in these notes comes from the schematic (transistor netlists; no layout is drawn yet),
-from the bench each note names, run by `signoff sim`; none is from the model or an extraction.
+One note a failure, with its cause and fix (or, where there is none yet, what was looked at). The
+figures come from the schematic (transistor netlists), from the bench each note names, run by
+`signoff sim`, except in the layout notes (layout-*.md), whose path figures come from the extracted
+drawn path in `signoff run signoff/vp_path.toml`. None is from the model.
