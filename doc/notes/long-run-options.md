@@ -51,7 +51,10 @@ of the tone bench at tt stopped with "timestep too small" at 107.5 us (a rising 
 some 4 000 us of earlier whole-circuit runs under them had run through. A run is deterministic, so
 the same deck stops at the same point again; its rerun here drew the largest step as 45 ns in
 place of 50 ns. The clock is drawn as ten 1 ns segments in the long decks, which cleared the case at
-32.5 us but not the tone's at 182.5 us. First order (maxord 1) cleared the cases it was tried on
+32.5 us but not the tone's at 182.5 us. The impulse bench at tt (`make whole BENCH=impulse
+CORNER=tt`, the clock from benches/clock.inc) stopped the same way in its pulsed run at 222.5 us, a
+rising CLK edge, under the configuration's options; its unpulsed run had passed 262 us when it was
+stopped by hand. First order (maxord 1) cleared the cases it was tried on
 but needs about three times the time points, which is slower than the configuration's options.
 
 ## Tolerance study
