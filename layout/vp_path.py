@@ -63,11 +63,18 @@ def via(x, y, lo, hi):
 
 # ---- channels and spines ----
 class Channel:
-    """Horizontal Metal3 tracks, one a net, in the order listed from the bottom."""
+    """Horizontal Metal3 tracks, one a net, in the order listed from the bottom. VSS listed again is
+    a shield track: it runs the channel's whole length and meets every VSS spine."""
 
     def __init__(self, y0, nets):
-        self.y = {net: y0 + k * PITCH for k, net in enumerate(nets)}
-        self.xs = {net: [] for net in nets}
+        self.y, self.shields = {}, []
+        for k, net in enumerate(nets):
+            if net in self.y:
+                assert net == "VSS", net
+                self.shields.append(y0 + k * PITCH)
+            else:
+                self.y[net] = y0 + k * PITCH
+        self.xs = {net: [] for net in self.y}
         channels.append(self)
 
     def tap(self, net, x, y):
@@ -223,14 +230,15 @@ def ota(x0, y0, inp, inn, out, suffix):
 
     # the OTA's own spines
     for k, local in enumerate(OTA_SPINES):
-        spines[n[local]] = x0 + 64.8 + k * PITCH
+        spines[n[local]] = [x0 + 64.8 + k * PITCH]
 
 
 # ---- switches ----
 def switches(x0, y0):
     chg = Channel(y0, ["RST", "TM", "CI", "SP", "SN", "SH", "RP", "RN", "CH", "SM"])
-    chs = Channel(y0 + 9.7, ["OUT_P", "MRP", "VG_P", "CIB_P", "VSS", "CST_P", "CHT_P", "VIN", "CMT",
-                             "VOUT", "CHT_N", "CST_N", "VREFC", "CIB_N", "VG_N", "MRN", "OUT_N"])
+    chs = Channel(y0 + 9.7, ["OUT_P", "CIB_P", "VSS", "MRP", "VG_P", "CST_P", "VSS", "CHT_P", "VIN",
+                             "CMT", "VOUT", "VREFC", "CHT_N", "VSS", "CST_N", "VG_N", "MRN", "VSS",
+                             "CIB_N", "OUT_N"])
     ys = y0 + 7.7
     row = [("OUT_P", "RST", "MRP", 1, 0.13), ("MRP", "RST", "VG_P", 1, 0.13),         # MRP1 MRP2
            ("MRP", "TM", "VREFC", 0.5, 0.13), ("CIB_P", "CI", "VG_P", 0.15, 2.5),     # MRP3 MCP
@@ -254,39 +262,49 @@ def switches(x0, y0):
 
 
 # ---- capacitor array ----
-# 8 x 8 units inside a ring of dummies. The pattern is symmetric under a half turn about the
-# array's centre, with P and N swapped only for the single Cm and Ch units, so the Cs and Ci
-# halves share one centroid. Units hold their top and bottom plate nets.
+# Ci fills the two end columns, ten units tall, and Cs, Cm and Ch the six between, inside a ring of
+# dummies. A Ci plate beside a Cs or Cm plate would couple Ci's floating plate to a virtual ground,
+# which each reset charges and Ci pays back. So Ci has only Ci above and below it, and a grounded
+# Metal5 strip stands in the gap towards the Cs columns. The pattern is symmetric under a half turn
+# about the array's centre, with P and N swapped only for Cm and Ch, so each half's Cs and Ci share
+# one centroid. Units hold their top and bottom plate nets, and columns list units from the bottom.
 UNIT = {"CiP": ("OUT_P", "CIB_P"), "CiN": ("OUT_N", "CIB_N"), "CsP": ("CST_P", "VG_P"),
         "CsN": ("CST_N", "VG_N"), "CmP": ("CMT", "VG_P"), "CmN": ("CMT", "VG_N"),
         "ChP": ("CHT_P", "VSS"), "ChN": ("CHT_N", "VSS"), "dummy": ("VSS", "VSS")}
-CI_COLUMN = ["CiP", "CiN", "CiP", "CiN", "CiN", "CiP", "CiN", "CiP"]
-CS_COLUMN = ["CsP", "CsN", "CsP", "CsN", "CsN", "CsP", "CsN", "CsP"]
-CS_COLUMN_B = ["CsN", "CsP", "CsN", "CsP", "CsP", "CsN", "CsP", "CsN"]
-MIDDLE = ["CsP", "CsN", "CiP", "ChP", "CmP", "CiN", "CsN", "CsP"]
+DUMMY = ["dummy"] * 10
+CI_COLUMN = ["CiP", "CiN", "CiN", "CiP", "CiP", "CiN", "CiN", "CiP", "CiP", "CiN"]
+CS_COLUMN = ["dummy", "CsP", "CsN", "CsP", "CsN", "CsN", "CsP", "CsN", "CsP", "dummy"]
+CS_COLUMN_B = ["dummy", "CsN", "CsP", "CsN", "CsP", "CsP", "CsN", "CsP", "CsN", "dummy"]
+MIDDLE = ["dummy", "dummy", "ChP", "CmP", "dummy", "CsP", "CsN", "CsN", "CsP", "dummy"]
 SWAP = {"CmP": "CmN", "ChP": "ChN"}
-CORE = [CI_COLUMN, CS_COLUMN, CS_COLUMN_B, MIDDLE,
-        [SWAP.get(u, u) for u in reversed(MIDDLE)], CS_COLUMN_B, CS_COLUMN, CI_COLUMN]
-# Tracks under each column, left to right. P and N nets mirror about VSS (or CMT), so that each
-# half sees the same neighbours; the two middle columns mirror each other.
+COLUMNS = [DUMMY, CI_COLUMN, CS_COLUMN, CS_COLUMN_B, MIDDLE,
+           [SWAP.get(u, u) for u in reversed(MIDDLE)], CS_COLUMN_B, CS_COLUMN, CI_COLUMN[::-1], DUMMY]
+# Tracks under each column, left to right. No virtual ground runs under a Ci plate and no output
+# under a Cs plate. CST has only VSS or its own VG beside it, because CST floats in phase 2 while
+# CHT and VOUT step to the output, and Cs hands any charge so coupled to the virtual ground.
 CI_TRACKS = ["OUT_P", "CIB_P", "VSS", "CIB_N", "OUT_N"]
 CS_TRACKS = ["CST_P", "VG_P", "VSS", "VG_N", "CST_N"]
-COLUMN_TRACKS = [CI_TRACKS, CS_TRACKS, CS_TRACKS,
-                 ["OUT_P", "CIB_P", "CHT_P", "CST_P", "VG_P", "CMT", "VSS", "VG_N", "CST_N", "CIB_N", "OUT_N"],
-                 ["OUT_P", "CIB_P", "CST_P", "VG_P", "VSS", "CMT", "VG_N", "CST_N", "CHT_N", "CIB_N", "OUT_N"],
-                 CS_TRACKS, CS_TRACKS, CI_TRACKS]
+COLUMN_TRACKS = [["VSS"], CI_TRACKS, CS_TRACKS, CS_TRACKS,
+                 ["CHT_P", "VSS", "CST_P", "VG_P", "VSS", "VG_N", "CST_N", "VSS", "CMT"],
+                 ["CMT", "VSS", "CST_P", "VG_P", "VSS", "VG_N", "CST_N", "VSS", "CHT_N"],
+                 CS_TRACKS, CS_TRACKS, CI_TRACKS, ["VSS"]]
+SHIELDED_GAPS = [1, 7]   # the gaps right of these columns
 PITCH_X, PITCH_Y, SIZE = 11.6, 9.7, 8.16
 
 
 def cap_array(x0, y0, buses):
-    for i in range(10):
-        nets = ["VSS"] if i in (0, 9) else COLUMN_TRACKS[i - 1]
+    y_top = y0 + 9 * PITCH_Y + SIZE + 1.2
+    for i, (units, nets) in enumerate(zip(COLUMNS, COLUMN_TRACKS)):
         px = x0 + i * PITCH_X
-        track = {net: px + 1.2 + k * PITCH for k, net in enumerate(nets)}
+        track, shields = {}, []
+        for k, net in enumerate(nets):
+            if net in track:
+                shields.append(px + 1.2 + k * PITCH)
+            else:
+                track[net] = px + 1.2 + k * PITCH
         reach = {net: [] for net in nets}
-        for j in range(10):
+        for j, unit in enumerate(units):
             py = y0 + j * PITCH_Y
-            unit = "dummy" if i in (0, 9) or j in (0, 9) else CORE[i - 1][j - 1]
             plate = mim(px + 0.6, py + 0.6, SIZE)
             upper, lower = UNIT[unit]
             bottom_plate(px + 0.45, py + 1.0)
@@ -303,39 +321,58 @@ def cap_array(x0, y0, buses):
             rect("Metal4", x - WIRE / 2, buses.y[net], x + WIRE / 2, max(reach[net]))
             via(x, buses.y[net], 3, 4)
             buses.xs[net].append(x)
+        for x in shields:
+            rect("Metal4", x - WIRE / 2, buses.y["VSS"], x + WIRE / 2, y_top - 1.2)
+            via(x, buses.y["VSS"], 3, 4)
+            buses.xs["VSS"].append(x)
+        # shield strip between the top plates' islands and the next column's bottom plates
+        if i in SHIELDED_GAPS:
+            xs = px + SIZE + 1.2 + 0.92 + 0.3, px + PITCH_X - 0.3
+            rect("Metal5", xs[0], y0 - 1.2, xs[1], y_top)
+            xm = (xs[0] + xs[1]) / 2
+            rect("Via4", xm - 0.095, y0 - 0.895, xm + 0.095, y0 - 0.705)
+            rect("Metal4", xm - 0.2, y0 - 1.0, xm + 0.2, y0 - 0.6)
+            buses.drop("VSS", xm, y0 - 0.8)
 
 
 # ---- floorplan ----
 spines = {}
-ARRAY_X, ARRAY_Y = 91.0, 10.0
-buses = Channel(0.5, ["CMT", "OUT_P", "CHT_P", "CIB_P", "CST_P", "VG_P", "VSS", "VG_N", "CST_N",
-                      "CIB_N", "CHT_N", "OUT_N"])
+ARRAY_X, ARRAY_Y = 95.2, 10.0
+buses = Channel(0.5, ["CMT", "CHT_P", "OUT_P", "CIB_P", "VSS", "VG_P", "CST_P", "VSS", "CST_N", "VG_N",
+                      "VSS", "CIB_N", "OUT_N", "CHT_N"])
 ota(0.0, 10.0, "VREFQ", "VG_N", "OUT_N", "_N")
 switches(10.0, 39.5)
-ota(0.0, 61.5, "VREFQ", "VG_P", "OUT_P", "_P")
+ota(0.0, 64.0, "VREFQ", "VG_P", "OUT_P", "_P")
 cap_array(ARRAY_X, ARRAY_Y, buses)
 
-# path spines, one a net that meets more than one channel. A virtual ground has a quiet neighbour
-# or its own half's CIB on either side, never an output or a clock line: an output beside it is a
-# capacitor across Ci that every reset empties, and so a loss a step.
+# path spines, one a net that meets more than one channel, and VSS shields. A virtual ground has
+# only VSS or its own CST beside it, CST only VSS or its own virtual ground, and Ci's floating
+# plate only VSS or its own output.
 PORTS = ["VDDA", "VSS", "VIN", "VREFQ", "VREFC", "VOUT", "NB", "PB", "PD", "RST", "CI", "TM", "SM",
          "SP", "SN", "SH", "RD", "CH", "RP", "RN"]
 SPINES = ["VDDA", "PB", "NB", "PD", "RD", "RST", "CI", "TM", "SM", "SP", "SN", "SH", "CH", "RP", "RN",
-          "VIN", "VOUT", "VREFC", "VSS", "VG_P", "CIB_P", "CST_P", "CHT_P", "OUT_P", "CMT", "OUT_N",
-          "CHT_N", "CST_N", "CIB_N", "VG_N", "VREFQ"]
+          "VIN", "VREFC", "VREFQ", "VSS", "OUT_P", "CIB_P", "VSS", "VG_P", "CST_P", "VSS", "CHT_P", "CMT",
+          "VOUT", "CHT_N", "VSS", "CST_N", "VG_N", "VSS", "CIB_N", "OUT_N", "VSS"]
 for k, net in enumerate(SPINES):
-    spines[net] = 68.0 + k * PITCH
-TOP_Y = 92.0
+    spines.setdefault(net, []).append(68.0 + k * PITCH)
+TOP_Y = 95.0
 
 for chan in channels:
+    span = []
     for net, xs in chan.xs.items():
         if not xs:
             continue
-        ends = xs + ([spines[net]] if net in spines else [])
+        ends = xs + spines.get(net, [])
+        span += ends
         yt = chan.y[net]
         rect("Metal3", min(ends) - WIRE / 2, yt - WIRE / 2, max(ends) + WIRE / 2, yt + WIRE / 2)
-        if net in spines:
-            via(spines[net], yt, 3, 4)
+        for x in spines.get(net, []):
+            via(x, yt, 3, 4)
+    for yt in chan.shields:
+        ends = span + spines["VSS"]
+        rect("Metal3", min(ends) - WIRE / 2, yt - WIRE / 2, max(ends) + WIRE / 2, yt + WIRE / 2)
+        for x in spines["VSS"]:
+            via(x, yt, 3, 4)
 
 met = {}
 for chan in channels:
@@ -350,16 +387,18 @@ for chan in channels:
     for net, xs in chan.xs.items():
         if xs and net in spines:
             reach[net].append(chan.y[net])
-for net, x in spines.items():
+    reach["VSS"] += chan.shields
+for net, xs in spines.items():
     ys = reach[net] + ([TOP_Y] if net in PORTS else [])
     if not reach[net] and net not in PORTS:
         raise SystemExit(f"vp_path.py: spine {net} meets no track")
     low = min(ys) if reach[net] else TOP_Y - 2.0
-    rect("Metal4", x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, max(ys) + WIRE / 2)
+    for x in xs:
+        rect("Metal4", x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, max(ys) + WIRE / 2)
 
 # port labels at the top ends of their spines
 for net in PORTS:
-    x = spines[net]
+    x = spines[net][0]
     rect("Metal4.pin", x - WIRE / 2, TOP_Y - 1.0, x + WIRE / 2, TOP_Y + WIRE / 2)
     top.shapes(layer["Metal4.text"]).insert(pya.DText(net, pya.DTrans(x, TOP_Y - 0.5)))
 

@@ -62,7 +62,5 @@ Ci units beside Cs and Cm units in the two middle columns and from CIB's track b
 switch channel and the spine zone. With the output terms this explains about 1.2 to 1.3 % a step;
 the rest is not found yet.
 
-The next cut keeps CIB away from VG: a VSS or MRP track between them in the switch channel and the
-spine zone, Ci units not beside Cs or Cm units in the array (Ci columns at the ends only, with a
-dummy or Ch between), and a look at the waveforms of CIB and VG through one idle clock on the
-extracted path.
+The second cut found the rest, a capacitor from each floating Cs top plate to its own Ch top
+plate, and took all three kinds away (doc/notes/layout-path-second-cut.md).
