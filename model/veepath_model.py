@@ -1,35 +1,26 @@
 #!/usr/bin/env python3
-"""Veepath's behavioural model: the two-path I2P resonator clock by clock (architecture, "Model").
-
-Clock n starts at a rising CLK edge. Path A is active in even clocks, path B in odd ones; the sign
-c(n) is + + - - over n mod 4. In its active clock, path p integrates what it sampled at the rising
-edge that began the clock, and drives VOUT with its +y or -y half:
-
-    y_p(k) = (1 - mu_p) y_p(k-1) + g_p (1 - eps_p) c(n) u(t_n + delta_p) + kappa c(n) w(n-1) + e_p(k)
-    w(n)   = c(n) y_p(k)
-
-mu_p is the loss per active clock (finite gain, settling, leakage), g_p the path gain and eps_p its
-settling error, delta_p the path's sampling skew, kappa the path-to-path coupling (a z^-1 term, the
-only thing that moves the centre frequency) and e_p the sampled noise. With no errors,
-w(n) = u(n-1) - w(n-2): H(z) = z^-1 / (1 + z^-2).
-
-This first version takes its parameters from the caller; taking them from block simulations at each
-corner (the path bench), the noise estimate and the image run are not built yet (signoff/pending).
-"""
-
 import dataclasses
 import math
 
 import numpy as np
 
+BOLTZMANN = 1.380649e-23   # J/K
+
 
 @dataclasses.dataclass
 class Path:
-    mu: float = 0.0       # loss per active clock
-    g: float = 1.0        # path gain
-    eps: float = 0.0      # settling error of the gain
-    delta: float = 0.0    # sampling skew, s (positive: samples late)
-    noise: float = 0.0    # rms of e_p, V, a sample
+    mu: float | tuple = 0.0    # loss per active clock; a tuple gives it at each of levels
+    g: float | tuple = 1.0     # path gain; a tuple gives it at each of levels
+    levels: tuple = ()         # y levels (V, ascending) of the path bench's runs
+    eps: float = 0.0           # settling error of the gain
+    delta: float = 0.0         # sampling skew, s (positive: samples late)
+    noise: float = 0.0         # rms of e_p, V, a sample
+
+    def loss(self, y):
+        return float(np.interp(y, self.levels, self.mu)) if self.levels else self.mu
+
+    def gain(self, step):
+        return float(np.interp(step, self.levels, self.g)) if self.levels else self.g
 
 
 def sign(n):
@@ -37,6 +28,11 @@ def sign(n):
     return 1.0 if n % 4 in (0, 1) else -1.0
 
 
+# Clock n starts at a rising CLK edge; path A is active in even clocks, B in odd ones. Path p
+# integrates what it sampled at that edge:
+#     y_p(k) = (1 - mu_p) y_p(k-1) + g_p (1 - eps_p) c(n) u(t_n + delta_p) + kappa c(n) w(n-1) + e_p(k)
+#     w(n)   = c(n) y_p(k)
+# mu_p is read at y_p(k-1) and g_p at the step c(n) u, from the path bench's levels.
 def run(u, clocks, fs=200e3, a=Path(), b=Path(), kappa=0.0, seed=1):
     """w(n) for n = 0 .. clocks-1, with u(t) the input less VREF, a function of time in s."""
     rng = np.random.default_rng(seed)
@@ -45,9 +41,10 @@ def run(u, clocks, fs=200e3, a=Path(), b=Path(), kappa=0.0, seed=1):
     for n in range(clocks):
         p = paths[n % 2]
         c = sign(n)
-        sample = u(n / fs + p.delta)
+        step = c * u(n / fs + p.delta)
         e = rng.normal(0.0, p.noise) if p.noise else 0.0
-        y[n % 2] = (1 - p.mu) * y[n % 2] + p.g * (1 - p.eps) * c * sample + kappa * c * (w[n - 1] if n else 0.0) + e
+        coupling = kappa * c * (w[n - 1] if n else 0.0)
+        y[n % 2] = (1 - p.loss(y[n % 2])) * y[n % 2] + p.gain(step) * (1 - p.eps) * step + coupling + e
         w[n] = c * y[n % 2]
     return w
 
@@ -60,6 +57,61 @@ def pulse_input(amplitude, first, width=2, fs=200e3):
 
 def tone_input(amplitude, freq):
     return lambda t: amplitude * math.sin(2 * math.pi * freq * t)
+
+
+# ---- parameters from the path bench ----
+
+# A run of the path bench steps VIN by u at A's sampling edge (sign -, so y_P = -u) and then holds
+# it. D(k) is OUT_P - OUT_N at the end of A's k-th active clock after the step, less the same
+# sample of the run with u = 0, which carries the injection and the drift of the hold.
+#     g  = D(0) / (-2 u)
+#     mu = 1 - exp(s),  s = sum k ln(D(k)/D(0)) / sum k^2   (a straight line through ln D)
+def retention(d, u):
+    """g, mu and the level y_P = D(0)/2 of one run, from its baseline-subtracted D(0 .. N)."""
+    d = np.asarray(d, float)
+    if len(d) < 3 or not u:
+        raise ValueError("retention needs a step and at least two clocks of hold")
+    ratio = d / d[0]
+    if np.any(ratio <= 0):
+        raise ValueError("D changes sign during the hold: no retention to read")
+    k = np.arange(len(d))
+    slope = float(np.sum(k * np.log(ratio)) / np.sum(k * k))
+    return d[0] / (-2 * u), 1 - math.exp(slope), d[0] / 2
+
+
+# ---- noise ----
+
+# Estimate only: ngspice has no periodic noise analysis and its devices are silent in transient.
+# Each sample of VIN carries the kT/C of the two sampling capacitors, 2 kT/Cs, where VIN enters.
+# The OTA's noise on the integrator's state (across Ci, from .noise in phase 1) is sampled once a
+# step, so its whole spectrum folds into the first Nyquist band. Offset storage subtracts the
+# sample taken T = 1/(2 fs) earlier, which weights the spectrum by |1 - exp(-j 2 pi f T)|^2 =
+# 4 sin^2(pi f T): twice the white part, and none of what is slower than T.
+#     sigma_ota^2  = integral S_state(f) 4 sin^2(pi f T) df
+#     sigma_in^2   = 2 kT/Cs + sigma_ota^2 / g^2          (a sample, referred to VIN)
+#     noise^2      = sigma_in^2 (f2 - f1) / (fs / 2)       (white over 0 .. fs/2, in f1 .. f2)
+def ota_sampled(freq, density, fs=200e3):
+    """sigma_ota, V: the state's noise density (V/rtHz at freq) sampled with offset storage.
+    The weight turns over every 2 fs, faster than a .noise sweep's decade steps, so the density is
+    interpolated (log-log) onto steps of fs/100 first."""
+    freq, density = np.asarray(freq, float), np.asarray(density, float)
+    if len(freq) < 10 or np.any(np.diff(freq) <= 0) or np.any(density <= 0) or not np.all(np.isfinite(density)):
+        raise ValueError("the noise spectrum must be at least 10 rising frequencies of positive densities")
+    fine = np.union1d(freq, np.arange(freq[0], freq[-1], fs / 100))
+    power = np.exp(np.interp(np.log(fine), np.log(freq), 2 * np.log(density)))
+    weight = 4 * np.sin(math.pi * fine / (2 * fs)) ** 2
+    return math.sqrt(np.trapezoid(power * weight, fine))
+
+
+def ktc(cs, temp_c):
+    """The kT/C of one input sample, V rms: 2 kT/Cs."""
+    return math.sqrt(2 * BOLTZMANN * (temp_c + 273.15) / cs)
+
+
+def input_noise(sigma_ktc, sigma_ota, g, fs=200e3, band=(49e3, 51e3)):
+    """Input-referred noise in the band, V rms."""
+    sigma_in = math.sqrt(sigma_ktc ** 2 + (sigma_ota / g) ** 2)
+    return sigma_in * math.sqrt((band[1] - band[0]) / (fs / 2))
 
 
 if __name__ == "__main__":
