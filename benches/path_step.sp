@@ -1,13 +1,15 @@
 * path_step: the drawn vp_path (extracted), clocked by vp_clkgen and biased by vp_bias, one step
 * Path A as in benches/path.sp with one input step u = +0.2 V, so y_P = -0.2 V and y_N = +0.2 V
-* (the hold switch's worst leak), held for three more active clocks with VIN at VREF:
+* (the hold switch's worst leak), held for four more active clocks with VIN at VREF:
 *   g_p  = (D(0) - D(-1)) / (-2u), D = OUT_P - OUT_N at the end of A's active clock
-*   mu_p = 1 - ((D(3) - D(-1)) / (D(0) - D(-1)))^(1/3), the loss per active clock of A
-* The cells come from the configuration (signoff/vp_path.toml), vp_path from its layout.
+*   mu_p = 1 - ((D(4) - D(-1)) / (D(0) - D(-1)))^(1/4), the loss per active clock of A
+* An even count of steps: D moves by about 0.6 mV with the read sign c, so D(4) is read under the
+* same sign as D(0) (doc/notes/model-path-retention.md).
+* vp_path comes from its layout (signoff/vp_path.toml); its drivers are the schematics below.
 
 * rising edges at 2.5 us + k 5 us; HOLD falls 1 ns after edge 7 (37.5 us), so clock n = 0 (A active)
 * starts there; samples 0.2 us before a rising edge: D(-1) at 42.3 us (end of n = 0), D(0) at
-* 52.3 us (end of n = 2), D(3) at 82.3 us (end of n = 8)
+* 52.3 us (end of n = 2), D(4) at 92.3 us (end of n = 10)
 .param tclk=5u
 
 * SUPPLIES AND PINS
@@ -28,6 +30,10 @@ XDQ VREFQ 0 cap_cmim w=36.5u l=36.5u
 XDC VREF 0 cap_cmim w=51.6u l=51.6u
 
 * PATH A AND ITS DRIVERS
+.include $ROOT/netlist/vp_pdrx.spice
+.include $ROOT/netlist/vp_bias.spice
+.include $ROOT/netlist/vp_clkgen.spice
+.include $ROOT/netlist/vp_ota.spice
 XRX VDDA 0 PD PDI PDIB vp_pdrx
 XBI VDDA 0 PDI NB PB vp_bias
 XCG VDDA 0 CLK PDI HOLD 0 RSTA CIA TMA SMA SPA SNA SHA RDA CHA RPA RNA
@@ -57,16 +63,16 @@ XCNX NXC 0 cap_cmim w=11.5u l=11.5u
 
 .control
 save v(xp.out_p) v(xp.out_n)
-tran 20n 82.4u 0 50n
+tran 20n 92.4u 0 50n
 meas tran pb find v(xp.out_p) at=42.3u
 meas tran nb find v(xp.out_n) at=42.3u
 meas tran p0 find v(xp.out_p) at=52.3u
 meas tran n0 find v(xp.out_n) at=52.3u
-meas tran p3 find v(xp.out_p) at=82.3u
-meas tran n3 find v(xp.out_n) at=82.3u
+meas tran p4 find v(xp.out_p) at=92.3u
+meas tran n4 find v(xp.out_n) at=92.3u
 let g_p = ((p0 - n0) - (pb - nb)) / (-2 * 0.2)
-let ratio = ((p3 - n3) - (pb - nb)) / ((p0 - n0) - (pb - nb))
-let mu_p = 1 - exp(ln(ratio) / 3)
+let ratio = ((p4 - n4) - (pb - nb)) / ((p0 - n0) - (pb - nb))
+let mu_p = 1 - exp(ln(ratio) / 4)
 echo "g_p = $&g_p"
 echo "mu_p = $&mu_p"
 .endc

@@ -3,9 +3,9 @@ Design review
 
 Findings of the reviews of the plan (R1 to R13, and case 1 of the second reading) and of the first
 circuit (V1 to V9), each with its failing case, severity, fix and the run that covers it. Figures
-come from the schematic (transistor netlists with estimated wire loads, no layout) unless a row
-says otherwise; none is extracted and none comes from the model, which is not built yet. "Not run
-yet" means exactly that.
+come from the schematic (transistor netlists) unless a row says otherwise: the drawn path's
+figures come from its extraction (signoff/vp_path.toml) and the model's from the model bench's
+block runs. "Not run yet" means exactly that.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,8 @@ yet" means exactly that.
      - wakeup bench: PD at a burst peak, four release phases, residue_mv
      - wakeup bench at tt and ff_hot (schematic, four runs side by side): READY 25.02, 29.98,
        28.75, 26.25 us after release at both (20 ns before and after a rising edge, mid-high,
-       mid-low), settle 0.0004 and 0.0016 mV, residue 0.0006 and 0.0003 mV; ss_cold not run
+       mid-low), settle 0.0004 and 0.0016 mV, residue 0.0006 and 0.0003 mV. At ss_cold: READY
+       29.99 us at worst, settle 0.0006 mV, residue 0.0032 mV
    * - R8
      - a PD runt reaches the bias but not the sequencer
      - serious
@@ -72,7 +73,9 @@ yet" means exactly that.
      - one deck a path draws the same mismatch twice
      - serious
      - both paths are instances of one deck
-     - image bench not built yet
+     - image bench (benches/image_paths.sp, by hand at tt): gain_diff differs in every seed
+       (+1.4e-4, -1.14e-3, -2.5e-4, +5.3e-4, +2.6e-4, -9.1e-4 for seeds 1 to 6); image_dbc -79.5
+       to -64.8 dBc. Not in CI
    * - R11
      - bias spread without rhigh's tc1
      - serious
@@ -83,7 +86,9 @@ yet" means exactly that.
      - model agreement tighter than the leak terms
      - moderate
      - mu from 50-step retention, coupling term in the model
-     - model not built yet
+     - model bench (by hand, block part): mu from 8-step retention, 3.5e-4 and 3.6e-4 at tt,
+       11 % under a 30-step reading as the loss still grows; kappa not measured (0). The
+       transistor part stopped at tt ("timestep too small"), so no peak_err_db yet
    * - R13
      - CI time not budgeted
      - serious

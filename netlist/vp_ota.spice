@@ -7,7 +7,6 @@ XMIN pdb PD VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1
 XMPS pbi PD PB VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * pull-up of pbi in PD: PMOS gates of tail and load to VDDA
 XMPU pbi pdb VDDA VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-Cwpb pbi VSS 3f   $ estimated wire load
 * ---- stage 1 ----
 * tail: 3 units of the bias PMOS (2u/2u), 3 Ib = 1.08 uA tt, 0.52 uA ss_cold (slew 3 Ib/Cc); headroom
 * VDDA - (0.3 + |Vgs1|) is about 0.25 V at ss_cold 1.08 V
@@ -26,9 +25,6 @@ XM3A m3 d1 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XM3B d1 d1 m3 VSS sg13_lv_nmos w=32u l=1u ng=1 as=9.6p ad=9.6p ps=64.6u pd=64.6u
 XM4A m4 d1 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XM4B x  d1 m4 VSS sg13_lv_nmos w=32u l=1u ng=1 as=9.6p ad=9.6p ps=64.6u pd=64.6u
-Cwd1 d1 VSS 3f   $ estimated wire load
-Cwx x VSS 3f     $ estimated wire load
-Cwt tail VSS 3f  $ estimated wire load
 * ---- stage 2 ----
 * output NMOS: W/L 4u/1u, a compromise: wider lowers its Vdsat (gain at OUT = 0.1 V) but also its
 * Vgs, which is the first-stage output X and so the drain voltage of the composite load (its gain
@@ -46,7 +42,6 @@ XRZ1 x  rz1 VSS rhigh w=0.5u l=15u b=0
 XRZ2 rz1 rz2 VSS rhigh w=0.5u l=15u b=0
 XRZ3 rz2 rz3 VSS rhigh w=0.5u l=15u b=0
 XRZ4 rz3 cz VSS rhigh w=0.5u l=15u b=0
-Cwcz cz VSS 2f   $ estimated wire load
 * ---- power-down clamp of X ----
 XMNX x PD VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 .ends vp_ota

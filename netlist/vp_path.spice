@@ -5,15 +5,4 @@ XON VDDA VSS VREFQ VG_N OUT_N NB PB PD vp_ota
 XSW VSS VIN VREFC VOUT RST CI TM SM SP SN SH RD CH RP RN
 + OUT_P VG_P CIB_P CST_P OUT_N VG_N CIB_N CST_N CMT CHT_P CHT_N vp_sw
 XC OUT_P CIB_P OUT_N CIB_N CST_P VG_P CST_N VG_N CMT VG_P VG_N CHT_P CHT_N VSS vp_caps
-* estimated wire loads: the virtual grounds run from the OTA inputs over the cap array (about
-* 60 um of Metal2 each), the outputs likewise; the cap plates' own parasitics are left to extraction
-CWVGP VG_P VSS 8f
-CWVGN VG_N VSS 8f
-CWOP OUT_P VSS 8f
-CWON OUT_N VSS 8f
-CWCIP CIB_P VSS 3f
-CWCIN CIB_N VSS 3f
-CWSP CST_P VSS 5f
-CWSN CST_N VSS 5f
-CWCM CMT VSS 2f
 .ends vp_path

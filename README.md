@@ -12,10 +12,14 @@ one-clock error term reaches the denominator, so the centre frequency is set by 
 at a node near 0.3 V.
 
 This is a first cut at transistor level (hand-written SPICE on the kit's sg13_lv MOS, cap_cmim and
-rhigh, and a sequencer synthesised onto sg13g2_stdcell). Nothing is drawn yet, and the behavioural
-model has its equations only (model/veepath_model.py), not yet its parameters from block runs.
-The resonator's own whole-circuit rows (impulse, tone, wake-up) do not run in CI yet: a 200-clock
-transient of the whole macro takes about 3 h here (see "CI time"). What is met and what is not is in the table below and in signoff/pending.
+rhigh, and a sequencer synthesised onto sg13g2_stdcell). One path is drawn (layout/vp_path.py,
+`make layout`): it passes DRC and LVS, and its extraction meets the path's own rows
+(signoff/vp_path.toml), but the whole circuit still simulates the schematic path. The behavioural
+model (model/veepath_model.py) takes its parameters and its noise estimate from short block runs
+(the model bench), and the image bench reads each seed's path mismatch from a two-path deck; both
+run by hand for now. The resonator's own whole-circuit rows (impulse, tone, wake-up) do not run in
+CI: a 200-clock transient of the whole macro takes about 3 h here (see "CI time"). What is met and
+what is not is in the table below and in signoff/pending.
 
 ```
  VIN ──┬──► PATH A (vp_path: 2 x vp_ota, vp_sw, vp_caps) ──┐
@@ -52,8 +56,10 @@ side (benches/whole.sh); it is not in CI yet (see "CI time").
 
 ## Results
 
-Every figure is from the schematic (transistor netlists with junction areas and estimated wire
-loads, no layout); none is extracted, and none is from the model. Each names the run that made it.
+Figures are from the schematic (transistor netlists with junction areas; estimated wire loads on
+every block but the drawn path) unless the row says "extracted" (the drawn path in
+`signoff run signoff/vp_path.toml`) or "model" (the model bench's block runs). Each names the run
+that made it.
 
 Runs: "CI" is `signoff run signoff/veepath.toml` (its figures are in build/signoff/veepath/report.json
 after `bash .ci/run`); "block" is `signoff sim signoff/veepath.toml BENCH` at each corner; "record"
@@ -75,9 +81,16 @@ meet them.
 | peak gain at fs/4, joint radius and worse gain | >= 30 dB | 66.6 | 71.7 | 41.4 | record |
 | active supply current | <= 20 uA (stretch 10) | 14.18 | 6.95 | 32.26 | record |
 | READY after PD falls, clean start | <= 40 us | 27.5 | 27.5 | 27.5 | record (one release phase) |
-| READY after PD falls, worst of four release phases after a burst | <= 40 us | 29.98 | - | 29.98 | wakeup bench by hand (benches/whole.toml) |
-| OTA outputs at READY against reset, worst of four phases | <= 5 mV | 0.0004 | - | 0.0016 | wakeup bench by hand |
-| 50 kHz tone, gain after 200 clocks | >= 30 dB | not measured (38.0 with the idle line not subtracted) | - | - | tone bench by hand: idle run unfinished |
+| READY after PD falls, worst of four release phases after a burst | <= 40 us | 29.98 | 29.99 | 29.98 | wakeup bench by hand (benches/whole.toml) |
+| OTA outputs at READY against reset, worst of four phases | <= 5 mV | 0.0004 | 0.0006 | 0.0016 | wakeup bench by hand |
+| drawn path: gain g_p, one 0.2 V step (own row) | 0.98 - 1.02 | 0.9920 | 0.9929 | 0.9886 | extracted, signoff/vp_path.toml |
+| drawn path: loss mu_p a step over four clocks (own row; stretch 0.004) | <= 0.0199 | 0.00054 | 0.00029 | 0.00428 | extracted, signoff/vp_path.toml |
+| drawn path: area | - | 22 334 um2 (210.1 x 106.3 um) | | | layout |
+| 50 kHz tone, gain after 200 clocks | >= 30 dB | 37.97 | - | - | tone bench by hand (tone run at a 50 ns largest step, idle run at 45 ns) |
+| image at 55 kHz for 45 kHz in, worst seed | <= -40 dBc | -64.8 (seeds 1 to 6) | - | - | image bench by hand (model with each seed's measured g and delta) |
+| noise 49 to 51 kHz, input-referred (estimate) | <= 50 uV rms | 57.9 | 50.0 | 65.5 | model bench by hand, block part (.noise and kT/C) |
+| model's own peak gain at fs/4 | - | 68.8 | 77.0 | 45.0 | model bench by hand (model) |
+| path gain g, loss mu a step, the model's parameters (0.2 V, both signs) | - | 0.99931, 3.5e-4 / 3.6e-4 | 0.99960, 1.1e-4 / 1.0e-4 | 0.99667, 5.5e-3 / 5.5e-3 | model bench by hand: 8-step path runs on the schematic |
 | power-down current at 105 C | <= 200 nA | 25.9 | 6.9 | 129.3 | CI (powerdown) |
 | sequencer leakage at 105 C (stretch, reported; five flops) | - | 40.0 | 5.0 | 244.5 | CI (powerdown) |
 | VREF pin in HOLD, last 7 us (own row, V6) | <= 0.5 mV | 0.003 | 0.002 | 0.007 | CI (hold) |
@@ -132,6 +145,7 @@ CI runs what fits:
 | flow (ORFS, ihp-sg13g2, NUM_CORES = 2) | 1 | about 1.5 min |
 | powerdown, three corners at 105 C | 3 | about 12 min |
 | faults: the logic's planted fault against the seq bench; the T-switch middles on CI against the hold bench (signoff reruns the clean benches first) | 1 + 10 | about 21 min with two helpers' runs beside it |
+| make layout (KLayout), signoff/vp_path.toml: DRC, LVS, extraction, path_step at three corners | 3 | about 9 min |
 | whole CI (bash .ci/run on a clean clone, empty HOME, 8 cores, with six whole-circuit runs by hand beside it) | | 869 s |
 
 The impulse, tone, wakeup and path benches are in benches/whole.toml and run by hand

@@ -16,9 +16,9 @@ centre frequency ("Switched-capacitor resonators under op-amp imperfections", se
 A power-down pin stops every current path. On release, a sequencer keeps the paths in reset for a
 fixed number of clocks while the bias and the OTAs settle, then raises READY.
 
-This issue of the datasheet holds schematic figures only. No layout is extracted yet and the
-behavioural model does not yet take its parameters from block runs, so the extracted and model
-columns below are empty; signoff/pending lists what is open.
+This issue of the datasheet holds schematic figures, the drawn path's extracted figures and the
+model's first figures. The whole circuit has not yet been simulated with the extracted paths;
+signoff/pending lists what is open.
 
 ## Pins
 
@@ -74,21 +74,24 @@ its row names, so it does not meet the row.
 | pole radius (joint fit) | 0.99 to 1 | 0.99977 | 0.99987 | 0.99578 | schematic, record |
 | peak gain at fs/4 | at least 30 dB | 66.6 | 71.7 | 41.4 | schematic, record |
 | active supply current | at most 20 uA (stretch 10) | 14.18 | 6.95 | 32.26 | schematic, record |
-| wake-up time, worst of four release phases | at most 40 us | 29.98 | not run | 29.98 | schematic, by hand |
-| OTA outputs against reset at READY | at most 5 mV | 0.0004 | not run | 0.0016 | schematic, by hand |
+| wake-up time, worst of four release phases | at most 40 us | 29.98 | 29.99 | 29.98 | schematic, by hand |
+| OTA outputs against reset at READY | at most 5 mV | 0.0004 | 0.0006 | 0.0016 | schematic, by hand |
 | power-down current at 105 C, sequencer apart | at most 200 nA | 25.9 | 6.9 | 129.3 | schematic, CI |
 | sequencer leakage at 105 C | reported | 40.0 | 5.0 | 244.5 | schematic, CI |
 | OTA phase margin in reset | at least 55 deg | 61.0 | 64.4 | 55.6 | schematic, CI |
 | bias start-up | at most 10 us | 4.05 | 6.68 | 1.85 | schematic, CI |
-| 50 kHz tone, gain after 200 clocks | at least 30 dB | not measured | | | schematic, by hand (see README) |
-| image at 55 kHz for 45 kHz in, 20 seeds | at most -40 dBc | not run | | | model |
-| noise 49 to 51 kHz, input-referred | at most 50 uV rms | not run | | | model (estimate) |
+| 50 kHz tone, gain after 200 clocks | at least 30 dB | 37.97 | | | schematic, by hand |
+| image at 55 kHz for 45 kHz in, worst seed | at most -40 dBc | -64.8 (seeds 1 to 6) | | | model with each seed's schematic mismatch, by hand |
+| noise 49 to 51 kHz, input-referred | at most 50 uV rms | 57.9 | 50.0 | 65.5 | model (estimate from .noise and kT/C), by hand |
+| path gain, drawn path | 0.98 to 1.02 | 0.9920 | 0.9929 | 0.9886 | extracted, CI |
+| path loss a step, drawn path | at most 0.0199 | 0.00054 | 0.00029 | 0.00428 | extracted, CI |
 
 Margins: the ff_hot pole radius (0.99578) is 0.0058 inside its lower limit and its peak gain
 (41.4 dB) 11 dB above; the OTA's reset phase margin at ff_hot (55.6 deg) is 0.6 deg above its
 limit, which is the smallest margin met. The active current at tt misses the 10 uA stretch goal.
 
-Extracted: no layout is extracted yet. Model: no figure yet.
+The noise estimate misses its row at every corner (by 0.04 uV at ss_cold): the OTA's wideband
+noise folds into the band (doc/notes/noise-estimate-over-limit.md).
 
 ## Power
 
@@ -99,5 +102,8 @@ apart (40.0 nA at tt and 244.5 nA at ff_hot, both at 105 C).
 
 ## Area
 
-Not drawn yet. The capacitor arrays take 64 units of 8.16 x 8.16 um a path (about 4 300 um2 of
-MIM a path, before spacing and dummies), which sets the macro's size.
+One path is drawn (layout/vp_path.py): 210.1 x 106.3 um, 22 334 um2, with its 64 capacitor units
+in a 10 x 10 array with a ring of dummies. Two paths take about 0.045 mm2; with the clock
+generator, bias, PD receiver, sequencer and the VREF filter (about 4 000 um2 of MIM) we estimate
+the macro at about 0.06 mm2. Its extraction (signoff/vp_path.toml) reads a path gain of 0.9920 and
+a loss of 0.00054 a step at tt (0.9886 and 0.00428 at ff_hot).
