@@ -1,12 +1,9 @@
-# Draws one path of Veepath (netlist/vp_path.spice) with the kit's PCells into build/layout/vp_path.gds,
-# and with -rd png=1 also writes doc/vp_path_layout.png.
-# KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz [-rd png=1] -r layout/vp_path.py
 import os
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "layout", "vp_path.gds")
-PNG = os.path.join(ROOT, "doc", "vp_path_layout.png")
+PNG = os.path.join(ROOT, "doc", "vp_path_layout.png")   # written from this script with -rd png=1
 
 ly = pya.Layout()
 ly.dbu = 0.001
