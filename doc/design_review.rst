@@ -161,7 +161,8 @@ block runs. "Not run yet" means exactly that.
        ff_hot (the reset loop, 61.0, 64.4, 55.6 deg, stays the worst, so ota_stability does
        not move); ota bench: settling error after 2.5 us 2.5e-7, 3.7e-4, 1.0e-5, with the
        switch's gate leakage into the virtual ground (about 80 pA at tt, 0.9 nA at ff_hot)
-       taken out as a drift
+       taken out as a drift. These runs had the OTA's estimated wire loads; without them (the
+       path is drawn) the loops read 82.8, 90.2, 67.6 and 61.7, 65.2, 56.1 deg
    * - V8
      - PD released while CLK is high gives READY at the 5th or 6th edge
      - moderate

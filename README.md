@@ -91,17 +91,17 @@ meet them.
 | noise 49 to 51 kHz, input-referred (estimate) | <= 50 uV rms | 57.9 | 50.0 | 65.5 | model bench by hand, block part (.noise and kT/C) |
 | model's own peak gain at fs/4 | - | 68.8 | 77.0 | 45.0 | model bench by hand (model) |
 | path gain g, loss mu a step, the model's parameters (0.2 V, both signs) | - | 0.99931, 3.5e-4 / 3.6e-4 | 0.99960, 1.1e-4 / 1.0e-4 | 0.99667, 5.5e-3 / 5.5e-3 | model bench by hand: 8-step path runs on the schematic |
-| power-down current at 105 C | <= 200 nA | 25.9 | 6.9 | 129.3 | CI (powerdown) |
-| sequencer leakage at 105 C (stretch, reported; five flops) | - | 40.0 | 5.0 | 244.5 | CI (powerdown) |
+| power-down current at 105 C | <= 200 nA | 25.9 | 6.9 | 129.0 | CI (powerdown) |
+| sequencer leakage at 105 C (stretch, reported; five flops) | - | 40.0 | 5.0 | 244.3 | CI (powerdown) |
 | VREF pin in HOLD, last 7 us (own row, V6) | <= 0.5 mV | 0.003 | 0.002 | 0.007 | CI (hold) |
 | hold caps Ch from their outputs as HOLD ends (own row, V3) | <= 5 mV | 0.0 | 0.0 | 0.0 | CI (hold) |
-| OTA phase margin in reset, worst setting | >= 55 deg | 61.0 | 64.4 | 55.6 | CI (stability) |
-| bias start-up | <= 10 us | 4.05 | 6.68 | 1.85 | CI (startup) |
+| OTA phase margin in reset, worst setting | >= 55 deg | 61.7 | 65.2 | 56.1 | CI (stability) |
+| bias start-up | <= 10 us | 4.00 | 6.56 | 1.82 | CI (startup) |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI (seq) |
 | flow: route violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 3998.4, 0.135 | | | CI (flow) |
 | OTA A0, worst over 0.1-0.5 V out (budget) | >= 70 dB | 65.9 | 75.8 | 48.0 | block (ota) |
-| OTA GBW, slew with its load, Ci through its hold switch (budget at ss_cold) | >= 1.5 MHz, 0.5 V/us | 16.6, 1.48 | 11.7, 0.67 | 21.4, 3.16 | block (ota) |
-| OTA phase margin, integrating loop with the hold switch (V7) | - | 82.7 | 90.1 | 67.5 | block (stability) |
+| OTA GBW, slew with its load, Ci through its hold switch (budget at ss_cold) | >= 1.5 MHz, 0.5 V/us | 16.7, 1.48 | 11.7, 0.67 | 21.5, 3.16 | block (ota) |
+| OTA phase margin, integrating loop with the hold switch (V7) | - | 82.8 | 90.2 | 67.6 | block (stability) |
 | OTA supply current (budget 2.8 uA at tt) | - | 3.24 | 1.55 | 7.36 | block (ota) |
 | bias current | - | 0.359 | 0.173 | 0.815 | block (startup) |
 | clock generator: non-overlap gaps | 50 - 150 ns | 85.4 - 110.6 | 152.3 - 178.3 | 41.8 - 74.0 | block (clkgen) |
@@ -144,9 +144,9 @@ CI runs what fits:
 | seq bench (Verilator, Icarus) | 1 | under 1 min |
 | flow (ORFS, ihp-sg13g2, NUM_CORES = 2) | 1 | about 1.5 min |
 | powerdown, three corners at 105 C | 3 | about 12 min |
-| faults: the logic's planted fault against the seq bench; the T-switch middles on CI against the hold bench (signoff reruns the clean benches first) | 1 + 10 | about 21 min with two helpers' runs beside it |
+| faults: the logic's planted fault against the seq bench; the T-switch middles on CI against the hold bench (signoff reruns the clean benches first) | 1 + 10 | about 4 min |
 | make layout (KLayout), signoff/vp_path.toml: DRC, LVS, extraction, path_step at three corners | 3 | about 9 min |
-| whole CI (bash .ci/run on a clean clone, empty HOME, 8 cores, with six whole-circuit runs by hand beside it) | | 869 s |
+| whole CI (bash .ci/run on a clean clone, empty HOME, 8 cores, nothing else running) | | 1 382 s |
 
 The impulse, tone, wakeup and path benches are in benches/whole.toml and run by hand
 (`make whole BENCH=impulse CORNER=tt`); their rows stand in signoff/pending with the recorded

@@ -76,10 +76,10 @@ its row names, so it does not meet the row.
 | active supply current | at most 20 uA (stretch 10) | 14.18 | 6.95 | 32.26 | schematic, record |
 | wake-up time, worst of four release phases | at most 40 us | 29.98 | 29.99 | 29.98 | schematic, by hand |
 | OTA outputs against reset at READY | at most 5 mV | 0.0004 | 0.0006 | 0.0016 | schematic, by hand |
-| power-down current at 105 C, sequencer apart | at most 200 nA | 25.9 | 6.9 | 129.3 | schematic, CI |
-| sequencer leakage at 105 C | reported | 40.0 | 5.0 | 244.5 | schematic, CI |
-| OTA phase margin in reset | at least 55 deg | 61.0 | 64.4 | 55.6 | schematic, CI |
-| bias start-up | at most 10 us | 4.05 | 6.68 | 1.85 | schematic, CI |
+| power-down current at 105 C, sequencer apart | at most 200 nA | 25.9 | 6.9 | 129.0 | schematic, CI |
+| sequencer leakage at 105 C | reported | 40.0 | 5.0 | 244.3 | schematic, CI |
+| OTA phase margin in reset | at least 55 deg | 61.7 | 65.2 | 56.1 | schematic, CI |
+| bias start-up | at most 10 us | 4.00 | 6.56 | 1.82 | schematic, CI |
 | 50 kHz tone, gain after 200 clocks | at least 30 dB | 37.97 | | | schematic, by hand |
 | image at 55 kHz for 45 kHz in, worst seed | at most -40 dBc | -64.8 (seeds 1 to 6) | | | model with each seed's schematic mismatch, by hand |
 | noise 49 to 51 kHz, input-referred | at most 50 uV rms | 57.9 | 50.0 | 65.5 | model (estimate from .noise and kT/C), by hand |
@@ -87,7 +87,7 @@ its row names, so it does not meet the row.
 | path loss a step, drawn path | at most 0.0199 | 0.00054 | 0.00029 | 0.00428 | extracted, CI |
 
 Margins: the ff_hot pole radius (0.99578) is 0.0058 inside its lower limit and its peak gain
-(41.4 dB) 11 dB above; the OTA's reset phase margin at ff_hot (55.6 deg) is 0.6 deg above its
+(41.4 dB) 11 dB above; the OTA's reset phase margin at ff_hot (56.1 deg) is 1.1 deg above its
 limit, which is the smallest margin met. The active current at tt misses the 10 uA stretch goal.
 
 The noise estimate misses its row at every corner (by 0.04 uV at ss_cold): the OTA's wideband
@@ -97,8 +97,8 @@ noise folds into the band (doc/notes/noise-estimate-over-limit.md).
 
 The macro draws 14.2 uA at tt while clocked and awake (record), of which the four OTAs take
 about 13 uA (3.24 uA each, ota bench). In power-down with the clock stopped it draws 25.9 nA at
-tt and 129.3 nA at ff_hot (105 C) from VDDA; the sequencer's own leakage from VDDD is reported
-apart (40.0 nA at tt and 244.5 nA at ff_hot, both at 105 C).
+tt and 129.0 nA at ff_hot (105 C) from VDDA; the sequencer's own leakage from VDDD is reported
+apart (40.0 nA at tt and 244.3 nA at ff_hot, both at 105 C).
 
 ## Area
 
