@@ -93,6 +93,23 @@ limit, which is the smallest margin met. The active current at tt misses the 10 
 The noise estimate misses its row at every corner (by 0.04 uV at ss_cold): the OTA's wideband
 noise folds into the band (doc/notes/noise-estimate-over-limit.md).
 
+## Curves
+
+![impulse response at tt](impulse_tt.png)
+
+The impulse response at tt: VOUT of a run with a 0.2 V pulse on VIN less that of a run without,
+sampled 0.2 us before each rising edge, with the envelope of the joint fit (schematic, 64-clock
+record of benches/record.sp, made before the V3, V6 and V9 changes of the netlists).
+
+![50 kHz tone at tt](tone_tt.png)
+
+A 1 mV tone at 50 kHz, VOUT less the idle run's, over the 200 clocks of the tone bench (schematic,
+tone bench at tt by hand): 37.97 dB over clocks 120 to 199.
+
+Both plots are written by doc/plots.py from the runs' VOUT records
+(`python3 doc/plots.py impulse PULSED UNPULSED OUT`, `python3 doc/plots.py tone TONE IDLE OUT`).
+The drawn path is in vp_path_layout.png, written by layout/vp_path.py with `-rd png=1`.
+
 ## Power
 
 The macro draws 14.2 uA at tt while clocked and awake (record), of which the four OTAs take
