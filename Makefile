@@ -19,7 +19,8 @@ help:
 	@echo "make flow         the stock OpenROAD flow (ORFS, ihp-sg13g2) on vp_seq, in build/flow/"
 	@echo "make flow-check   the flow (or its last run of the same sources): route_violations, setup_slack_ns, hold_slack_ns"
 	@echo "make clean-seq    remove build/seq;  make clean-flow  remove build/flow"
-	@echo "make test         the tests of the project's own code (pytest: model/measure.py)"
+	@echo "make layout       draw the path (layout/vp_path.py) into build/layout/vp_path.gds"
+	@echo "make test         the tests of the project's own code (pytest: model/)"
 	@echo "make whole BENCH=impulse CORNER=tt   a whole-circuit bench of benches/whole.toml (not in CI)"
 	@echo "make tolerance-study   64-clock records under the configuration's options and relaxed ones, tt and ss_cold"
 

@@ -171,9 +171,11 @@ that half of the study, and the make target, fail (doc/notes/long-run-options.md
 - rtl/vp_seq.sv and rtl/json2spice.py: the sequencer and the writer of its SPICE netlist
 - benches/: ngspice decks; benches/whole.sh runs one whole-circuit deck several times side by side
   for a command bench; benches/whole.toml holds the whole-circuit benches that CI does not run
-- model/measure.py: the measurements that the whole-circuit benches call; tests/: its tests and the
-  sequencer's benches
+- model/measure.py: the measurements that the whole-circuit benches call; model/veepath_model.py,
+  model/model_bench.py and model/image.py: the behavioural model and its benches' steps; tests/:
+  their tests and the sequencer's benches
+- layout/vp_path.py: the drawn path (`make layout`); signoff/vp_path.toml judges it
 - flow/: the sequencer's stock OpenROAD flow (ihp-sg13g2)
 - signoff/: the configuration, the locked limits and the pending list
-- doc/design_review.rst: the review findings (R1 to R13, case 1, V1 to V9) with their runs;
+- doc/datasheet.md, with its plots (doc/plots.py); doc/design_review.rst: the review findings (R1 to R13, case 1, V1 to V9) with their runs;
   doc/notes/: design failures met
