@@ -21,7 +21,7 @@ help:
 	@echo "make clean-seq    remove build/seq;  make clean-flow  remove build/flow"
 	@echo "make layout       draw the path (layout/vp_path.py) into build/layout/vp_path.gds"
 	@echo "make test         the tests of the project's own code (pytest: model/)"
-	@echo "make whole BENCH=impulse CORNER=tt   a whole-circuit bench of benches/whole.toml (not in CI)"
+	@echo "make whole BENCH=impulse CORNER=tt [SAMPLES=20]   a bench of benches/whole.toml (not in CI)"
 	@echo "make tolerance-study   64-clock records under the configuration's options and relaxed ones, tt and ss_cold"
 
 # Synthesis onto sg13g2_stdcell; the SPICE subcircuit is written from Yosys's JSON in the kit cells'
@@ -102,10 +102,12 @@ test:
 
 # ---- whole-circuit benches that CI does not run (README, "CI time") ----
 BENCH ?= impulse
+# the image bench's rows are over mismatch seeds: SAMPLES=20
+SAMPLES ?= 0
 CORNER ?= tt
 .PHONY: whole
 whole: seq
-	signoff sim benches/whole.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/whole-$(BENCH)-$(CORNER)
+	signoff sim benches/whole.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --out build/whole-$(BENCH)-$(CORNER)
 
 # ---- tolerance study (doc/notes/long-run-options.md) ----
 # 64-clock records, pulsed and unpulsed, under the configuration's options (loose = 0) and with
