@@ -74,8 +74,8 @@ block runs. "Not run yet" means exactly that.
      - serious
      - both paths are instances of one deck
      - image bench (benches/image_paths.sp, by hand at tt): gain_diff differs in every seed
-       (+1.4e-4, -1.14e-3, -2.5e-4, +5.3e-4, +2.6e-4, -9.1e-4 for seeds 1 to 6); image_dbc -79.5
-       to -64.8 dBc. Not in CI
+       (+1.4e-4, -1.14e-3, -2.5e-4, +5.3e-4, +2.6e-4, -9.1e-4 for seeds 1 to 6; -1.52e-3 to
+       +7.6e-4 over 20 seeds); image_dbc -81.6 to -62.3 dBc over 20 seeds. Not in CI
    * - R11
      - bias spread without rhigh's tc1
      - serious

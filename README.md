@@ -87,7 +87,7 @@ meet them.
 | drawn path: loss mu_p a step over four clocks (own row; stretch 0.004) | <= 0.0199 | 0.00054 | 0.00029 | 0.00428 | extracted, signoff/vp_path.toml |
 | drawn path: area | - | 22 334 um2 (210.1 x 106.3 um) | | | layout |
 | 50 kHz tone, gain after 200 clocks | >= 30 dB | 37.97 | - | - | tone bench by hand (tone run at a 50 ns largest step, idle run at 45 ns) |
-| image at 55 kHz for 45 kHz in, worst seed | <= -40 dBc | -64.8 (seeds 1 to 6) | - | - | image bench by hand (model with each seed's measured g and delta) |
+| image at 55 kHz for 45 kHz in, worst of 20 seeds | <= -40 dBc | -62.35 | - | - | image bench by hand (model with each seed's measured g and delta) |
 | noise 49 to 51 kHz, input-referred (estimate) | <= 50 uV rms | 57.9 | 50.0 | 65.5 | model bench by hand, block part (.noise and kT/C) |
 | model's own peak gain at fs/4 | - | 68.8 | 77.0 | 45.0 | model bench by hand (model) |
 | path gain g, loss mu a step, the model's parameters (0.2 V, both signs) | - | 0.99931, 3.5e-4 / 3.6e-4 | 0.99960, 1.1e-4 / 1.0e-4 | 0.99667, 5.5e-3 / 5.5e-3 | model bench by hand: 8-step path runs on the schematic |

@@ -81,7 +81,7 @@ its row names, so it does not meet the row.
 | OTA phase margin in reset | at least 55 deg | 61.7 | 65.2 | 56.1 | schematic, CI |
 | bias start-up | at most 10 us | 4.00 | 6.56 | 1.82 | schematic, CI |
 | 50 kHz tone, gain after 200 clocks | at least 30 dB | 37.97 | | | schematic, by hand |
-| image at 55 kHz for 45 kHz in, worst seed | at most -40 dBc | -64.8 (seeds 1 to 6) | | | model with each seed's schematic mismatch, by hand |
+| image at 55 kHz for 45 kHz in, worst of 20 seeds | at most -40 dBc | -62.35 | | | model with each seed's schematic mismatch, by hand |
 | noise 49 to 51 kHz, input-referred | at most 50 uV rms | 57.9 | 50.0 | 65.5 | model (estimate from .noise and kT/C), by hand |
 | path gain, drawn path | 0.98 to 1.02 | 0.9920 | 0.9929 | 0.9886 | extracted, CI |
 | path loss a step, drawn path | at most 0.0199 | 0.00054 | 0.00029 | 0.00428 | extracted, CI |
