@@ -146,7 +146,7 @@ CI runs what fits:
 | powerdown, three corners at 105 C | 3 | about 12 min |
 | faults: the logic's planted fault against the seq bench; the T-switch middles on CI against the hold bench (signoff reruns the clean benches first) | 1 + 10 | about 4 min |
 | make layout (KLayout), signoff/vp_path.toml: DRC, LVS, extraction, path_step at three corners | 3 | about 9 min |
-| whole CI (bash .ci/run on a clean clone, empty HOME, 8 cores, nothing else running) | | 1 382 s |
+| whole CI (bash .ci/run on a clean clone, empty HOME, 8 cores, nothing else running) | | 1 190 s (an earlier run 1 382 s) |
 
 The impulse, tone, wakeup and path benches are in benches/whole.toml and run by hand
 (`make whole BENCH=impulse CORNER=tt`); their rows stand in signoff/pending with the recorded
