@@ -4,7 +4,6 @@
 import argparse
 import math
 import sys
-from pathlib import Path as FilePath
 
 import numpy as np
 
@@ -20,30 +19,9 @@ NAMES = ("g_a", "g_b", "delta_a_ns", "delta_b_ns")
 
 
 def read_paths(path):
-    """The figures of benches/image_paths.sp: every line 'name = number', no name twice, each of
-    NAMES there and finite; a gain_diff line must agree with g_a - g_b."""
-    try:
-        lines = FilePath(path).read_text().splitlines()
-    except OSError as error:
-        raise measure.MeasureError(f"can't read {path}: {error.strerror}") from None
-    figures = {}
-    for row, line in enumerate(lines, 1):
-        if not line.strip():
-            continue
-        name, equals, text = line.partition("=")
-        name = name.strip()
-        try:
-            value = float(text)
-        except ValueError:
-            value = None
-        if not equals or not name or value is None or name in figures:
-            raise measure.MeasureError(f"{path}:{row}: not a figure: {line.strip()[:60]!r}")
-        figures[name] = value
-    missing = [name for name in NAMES if name not in figures]
-    if missing:
-        raise measure.MeasureError(f"{path}: no {', '.join(missing)}")
-    if not all(math.isfinite(value) for value in figures.values()):
-        raise measure.MeasureError(f"{path}: a figure is not finite")
+    """The figures of benches/image_paths.sp (measure.read_figures); a gain_diff line must agree
+    with g_a - g_b."""
+    figures = measure.read_figures(path, NAMES)
     if "gain_diff" in figures and abs(figures["gain_diff"] - (figures["g_a"] - figures["g_b"])) > 1e-8:
         raise measure.MeasureError(f"{path}: gain_diff is not g_a - g_b")
     for name in ("delta_a_ns", "delta_b_ns"):
@@ -84,8 +62,7 @@ def main(argv=None):
     except measure.MeasureError as error:
         print(f"image.py: error: {error}", file=sys.stderr)
         return 2
-    for name, value in out.items():
-        print(f"{name} = {value:.10g}")
+    measure.print_figures(out)
     return 0
 
 

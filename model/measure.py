@@ -4,6 +4,7 @@
 import argparse
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares, minimize_scalar
@@ -178,6 +179,34 @@ def peak_frequency(x, fs):
     return float(fit.x[0])
 
 
+def read_figures(path, names=()):
+    """The 'name = number' lines that a bench or a deck printed: every line one figure, no name
+    twice, every name asked for there, each finite."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from None
+    figures = {}
+    for row, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition("=")
+        name = name.strip()
+        try:
+            value = float(text)
+        except ValueError:
+            value = None
+        if not equals or not name or value is None or name in figures:
+            raise MeasureError(f"{path}:{row}: not a figure: {line.strip()[:60]!r}")
+        figures[name] = value
+    missing = [name for name in names if name not in figures]
+    if missing or not figures:
+        raise MeasureError(f"{path}: no {', '.join(missing) or 'figures'}")
+    if not all(math.isfinite(value) for value in figures.values()):
+        raise MeasureError(f"{path}: a figure is not finite")
+    return figures
+
+
 # ---- wake-up ----
 
 def read_table(path, columns):
@@ -238,7 +267,7 @@ def wakeup_figures(data, release, period, lead, level, count=8):
 
 # ---- command line ----
 
-def _print(figures, prefix=""):
+def print_figures(figures, prefix=""):
     for name, value in figures.items():
         print(f"{prefix}{name} = {value:.10g}")
 
@@ -275,14 +304,14 @@ def main(argv=None):
         if args.what == "wakeup":
             runs = [wakeup_figures(read_table(path, 7), float(release), args.period, args.lead, args.level)
                     for path, release in args.run]
-            _print({name: max(run[name] for run in runs) for name in runs[0]})
+            print_figures({name: max(run[name] for run in runs) for name in runs[0]})
             return 0
         if args.count < 1:
             raise MeasureError("--count must be positive")
         window = (args.period, args.first_edge, args.lead, args.first, args.count)
         if args.what == "impulse":
             d = clock_samples(read_record(args.pulsed), *window) - clock_samples(read_record(args.unpulsed), *window)
-            _print(impulse_figures(d, args.pulse, fs, args.first))
+            print_figures(impulse_figures(d, args.pulse, fs, args.first))
         else:
             x = clock_samples(read_record(args.run), *window)
             if args.idle:
@@ -293,7 +322,7 @@ def main(argv=None):
                 raise MeasureError("a tone at fs/4 needs the idle record: the offset line lies there")
             else:
                 figures = tone_figures(x, args.amp, args.freq, fs)
-            _print(figures, args.prefix)
+            print_figures(figures, args.prefix)
     except MeasureError as error:
         print(f"measure.py: error: {error}", file=sys.stderr)
         return 2

@@ -13,26 +13,6 @@ PULSE = 0.2            # V, over rising edges 5 and 6, as on the transistors
 CLOCKS = 220
 
 
-def read_figures(path, names=None):
-    """The 'name = number' lines of a file; every name asked for must be there."""
-    figures = {}
-    try:
-        lines = FilePath(path).read_text().splitlines()
-    except OSError as error:
-        raise measure.MeasureError(f"can't read {path}: {error.strerror}") from None
-    for line in lines:
-        name, equals, value = line.partition("=")
-        if equals:
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                raise measure.MeasureError(f"{path}: not a number: {line.strip()[:60]!r}") from None
-    missing = [name for name in names or [] if name not in figures]
-    if missing or not figures or not all(math.isfinite(value) for value in figures.values()):
-        raise measure.MeasureError(f"{path}: no finite {', '.join(missing) or 'figures'}")
-    return figures
-
-
 def staircase(w, first_edge, period):
     """w(n) held over clock n, as VOUT holds it in phase 2, in the form of a record."""
     starts = first_edge + np.arange(len(w)) * period
@@ -62,7 +42,7 @@ def main(argv=None):
     out, fs = {}, 1 / args.period
     try:
         if args.transistors:
-            transistors = read_figures(args.transistors, ["fc_hz", "pole_radius", "peak_gain_db"])
+            transistors = measure.read_figures(args.transistors, ["fc_hz", "pole_radius", "peak_gain_db"])
 
         # PATH GAIN AND LOSS
         runs = {float(u): FilePath(folder) for folder, u in args.retention}
@@ -84,11 +64,11 @@ def main(argv=None):
         levels, mus, gains = (tuple(column) for column in zip(*sorted(table)))
 
         # SAMPLING EDGES
-        edges = read_figures(runs[0.0] / "figures.txt", ["delay_a_ns", "delay_b_ns"])
+        edges = measure.read_figures(runs[0.0] / "figures.txt", ["delay_a_ns", "delay_b_ns"])
         out["delta_a_ns"], out["delta_b_ns"] = edges["delay_a_ns"], edges["delay_b_ns"]
 
         # NOISE
-        noise = read_figures(FilePath(args.noise) / "figures.txt", ["cs_pf", "temp_c"])
+        noise = measure.read_figures(FilePath(args.noise) / "figures.txt", ["cs_pf", "temp_c"])
         spectrum = measure.read_record(FilePath(args.noise) / "vout.txt")
         path_gain = float(np.mean(gains))
         sigma_ktc = vm.ktc(noise["cs_pf"] * 1e-12, noise["temp_c"])
@@ -122,8 +102,7 @@ def main(argv=None):
     except (measure.MeasureError, ValueError) as error:
         print(f"model_bench.py: error: {error}", file=sys.stderr)
         return 2
-    for name, value in out.items():
-        print(f"{name} = {value:.10g}")
+    measure.print_figures(out)
     return 0
 
 
