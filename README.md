@@ -134,6 +134,10 @@ PSP evaluation costs about 9 us and a time point about 4.6 iterations over some 
 | wakeup bench at tt, four runs side by side with up to five more whole-circuit runs and CI | 280 us | 50 to 52 min | 10.8 |
 | wakeup bench at ff_hot, four runs side by side with two more whole-circuit runs | 280 us | 38 min | 8.2 |
 | tone bench at tt, the tone run, with one to eight more whole-circuit runs (and once CI) beside it | 1042.5 us | 181 min | 10.4 |
+| tone bench at tt, the idle run (45 ns largest step), up to ten runs beside it | 1042.5 us | 165 min | 9.5 |
+| wakeup bench at ss_cold, four runs side by side with up to six more | 280 us | 63 to 64 min | 13.6 |
+| image bench at tt, one two-path deck a seed (no sequencer), eight seeds side by side | 77.4 us | about 6 min | about 4.3 |
+| path_step on the extracted path, three corners side by side | 92.4 us | about 8 min | about 5 |
 
 CI runs what fits:
 
