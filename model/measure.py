@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The figures that the impulse, tone and wakeup benches print, read off VOUT samples."""
+"""The figures that the whole-circuit benches print, read off their records."""
 
 import argparse
 import math
@@ -139,6 +139,164 @@ def impulse_figures(d, pulse, fs, first=0):
     worst_peak = min(peak for peak, _ in peaks)
     out["peak_gain_db"] = 20 * math.log10(worst_peak) if worst_peak > 0 else -math.inf
     return out
+
+
+# ---- path states ----
+
+PULSE_CLOCKS = {"a": 6, "b": 5}   # the clock in which each path integrates the pulse
+KAPPA_LIMIT = 0.016               # |fc - fs/4| up to about 250 Hz
+
+
+def clock_sign(n):
+    """c(n): + in clocks 0 and 1 of every four, - in 2 and 3."""
+    return np.where(np.asarray(n) % 4 < 2, 1.0, -1.0)
+
+
+def state_samples(data, period, first_edge, lead, clocks):
+    """From a record of time, VOUT, A.P, A.N, B.P, B.N: each column at the end of clocks
+    0 .. clocks-1 (`lead` before the next rising edge), as d_a, d_b (OUT_P - OUT_N), cm_a, cm_b
+    ((OUT_P + OUT_N) / 2) and vout."""
+    if clocks < max(PULSE_CLOCKS.values()) + 20:
+        raise MeasureError(f"{clocks} clocks: the fit needs at least 10 active clocks of each path after its pulse")
+    last = first_edge + clocks * period - lead
+    if data[-1, 0] < last:
+        raise MeasureError(f"the record ends at {data[-1, 0]:.6g} s, before the sample of clock {clocks - 1} "
+                           f"at {last:.6g} s: it holds fewer than {clocks} clocks")
+    times = first_edge + (np.arange(clocks) + 1) * period - lead
+    column = [samples(data[:, [0, i]], times) for i in range(1, 6)]
+    return {"vout": column[0],
+            "d_a": column[1] - column[2], "d_b": column[3] - column[4],
+            "cm_a": (column[1] + column[2]) / 2, "cm_b": (column[3] + column[4]) / 2}
+
+
+def two_path_states(rho, kappa, pulse, clocks):
+    """y[g, p, n]: path p's state at the end of clock n for a unit gain of path g (the other's 0),
+    from the architecture's recursion
+        y_p <- rho_p y_p + g_p c(n) u(n-1) + kappa c(n) w(n-1),   w(n) = c(n) y_p,
+    with p = n mod 2 active in clock n and u = pulse over clocks 4 and 5 (sampled at edges 5 and 6).
+    A path holds its state through its idle clock."""
+    out = np.zeros((2, 2, clocks))
+    y = [[0.0, 0.0], [0.0, 0.0]]
+    w = [0.0, 0.0]
+    for n in range(clocks):
+        p, c = n % 2, (1.0 if n % 4 < 2 else -1.0)
+        kick = c * pulse if n in (5, 6) else 0.0
+        for g in (0, 1):
+            y[g][p] = rho[p] * y[g][p] + (kick if g == p else 0.0) + kappa * c * w[g]
+            w[g] = c * y[g][p]
+        out[:, :, n] = y
+    return out
+
+
+def states_figures(s, pulse, fs):
+    """Each path's radius and gain from its differential state D = 2y, and fc from both paths,
+    out of the samples of state_samples."""
+    if not pulse or not math.isfinite(pulse):
+        raise MeasureError("the pulse amplitude must be a non-zero number")
+    clocks = len(s["d_a"])
+    n = np.arange(clocks)
+    c = clock_sign(n)
+    rows = {"a": n % 2 == 0, "b": n % 2 == 1}
+
+    # states and output
+    starts = []
+    for name, active in rows.items():
+        before, after = active & (n < PULSE_CLOCKS[name]), active & (n >= PULSE_CLOCKS[name])
+        d = s[f"d_{name}"][after] * c[PULSE_CLOCKS[name]] * math.copysign(1, pulse)
+        if np.any(d < 0):
+            raise MeasureError(f"path {name.upper()}: D changes sign or has the wrong sign after the pulse "
+                               f"(clock {n[after][np.argmax(d < 0)]}); it must keep the sign of c(n) u")
+        if np.any(d < 0.2 * abs(pulse)):
+            raise MeasureError(f"path {name.upper()}: D falls to {1e3 * d.min() + 0.0:.3g} mV after the pulse, "
+                               f"under a tenth of 2 * pulse")
+        # VOUT less the pair's common mode is c(n) D / 2 only if the commutator reads the right
+        # half; a wrong half mirrors the response about fs/4, which fc near fs/4 can't show
+        state = c[after] * s[f"d_{name}"][after] / 2
+        ratio = np.sum((s["vout"][after] - s[f"cm_{name}"][after]) * state) / np.sum(state ** 2)
+        if abs(ratio - 1) > 0.05:
+            raise MeasureError(f"path {name.upper()}: VOUT reads {ratio:.3g} times c(n) D / 2, not 1 "
+                               f"(the output commutator or the record's columns)")
+
+        # start: a line through ln |D|
+        level = np.abs(s[f"d_{name}"][after] - np.mean(s[f"d_{name}"][before]))
+        slope = np.polyfit(np.arange(len(level)), np.log(level), 1)[0]
+        starts.append(min(max(1 - math.exp(slope), -0.4), 0.8))
+
+    # Terms of D besides 2y (the pair's common mode is not one: D cancels it):
+    #   offset       Vos_P - Vos_N, fixed; set by the clocks before the pulse, where y is zero
+    #   alternating  an input-like offset integrated with c(n)
+    order = np.concatenate([n[rows["a"]], n[rows["b"]]])
+    path = order % 2
+    d = np.where(path == 0, s["d_a"][order], s["d_b"][order])
+    fixed = [(path == p) * 1.0 for p in (0, 1)] + [(path == p) * c[order] for p in (0, 1)]
+
+    def fit(kappa):
+        """Both paths' losses 1 - rho_p at this coupling, with the offsets, alternations and gains
+        solved linearly (result.weights)."""
+        def basis(losses):
+            y = two_path_states((1 - losses[0], 1 - losses[1]), kappa, pulse, clocks)
+            return np.column_stack(fixed + [2 * y[g, path, order] for g in (0, 1)])
+
+        def residual(losses):
+            b = basis(losses)
+            return b @ np.linalg.lstsq(b, d, rcond=None)[0] - d
+
+        result = least_squares(residual, starts, bounds=((-0.5, -0.5), (0.9, 0.9)), x_scale=1e-3,
+                               xtol=1e-15, ftol=1e-15, gtol=1e-15)
+        result.weights = np.linalg.lstsq(basis(result.x), d, rcond=None)[0]
+        return result
+
+    # A turn of the resonance (fc off fs/4) moves the two paths' states as cos and -sin of one
+    # angle, which each path alone reads as a slower or faster decay; only the bend it leaves in
+    # both envelopes tells it from a radius difference. A loss that grows over the record bends
+    # them too, and there a free kappa only trades one path's radius against the other's. So
+    # kappa is fitted only where it takes at least three quarters of the residual that the paths'
+    # own decays leave; otherwise there is no turn to read, and fc is fs/4.
+    own = fit(0.0)
+    result, kappa = own, 0.0
+    own_rms = math.sqrt(2 * own.cost / len(d))
+    if own_rms > 1e-6 * abs(pulse):   # else the paths' own decays leave nothing to explain
+        grid = np.linspace(-KAPPA_LIMIT, KAPPA_LIMIT, 33)
+        costs = [fit(k).cost for k in grid]
+        i = int(np.argmin(costs))
+        refined = minimize_scalar(lambda k: fit(k).cost, bounds=(grid[max(i - 1, 0)], grid[min(i + 1, len(grid) - 1)]),
+                                  method="bounded", options={"xatol": 1e-8})
+        best = refined.x if refined.success and refined.fun <= costs[i] else grid[i]
+        turned = fit(best)
+        if turned.cost < own.cost / 4:
+            if i in (0, len(grid) - 1):
+                raise MeasureError("the states turn faster than 250 Hz off fs/4 allows: no fc to read")
+            result, kappa = turned, best
+    if not result.success:
+        raise MeasureError(f"the two-path fit did not converge: {result.message}")
+    rms = math.sqrt(2 * result.cost / len(d))
+    if not rms < 0.01 * abs(pulse):
+        raise MeasureError(f"the states do not follow the two-path recursion ({1e3 * rms:.3g} mV rms left)")
+
+    out = {}
+    for p, name in enumerate("ab"):
+        rho, gain = 1 - result.x[p], result.weights[4 + p]
+        if not (0 < rho < 1 and 0 < gain < math.inf):
+            raise MeasureError(f"path {name.upper()}: rho = {rho:.6g} a step and g = {gain:.4g}: "
+                               "no decay or no gain, so no peak gain at fs/4")
+        out[f"radius_{name}"] = math.sqrt(rho)
+        out[f"gain_{name}"] = float(gain)
+        out[f"peak_gain_db_{name}"] = 20 * math.log10(gain / (1 - rho))
+    figures = {"radius_a": out["radius_a"], "radius_b": out["radius_b"],
+               "pole_radius": min(out["radius_a"], out["radius_b"]),
+               "gain_a": out["gain_a"], "gain_b": out["gain_b"],
+               "peak_gain_db_a": out["peak_gain_db_a"], "peak_gain_db_b": out["peak_gain_db_b"],
+               "peak_gain_db": min(out["peak_gain_db_a"], out["peak_gain_db_b"])}
+
+    # centre: psi, the state's turn over one step of each path (A then B), adds to the half turn
+    # that c(n) makes in two clocks; kappa > 0 turns it back, below fs/4
+    rho_a, rho_b = 1 - result.x
+    step = np.array([[rho_a - kappa ** 2, -kappa * rho_b], [kappa, rho_b]])
+    psi = float(np.max(np.abs(np.angle(np.linalg.eigvals(step)))))
+    figures["fc_hz"] = fs / 4 - math.copysign(psi, kappa) * fs / (4 * math.pi)
+    if not all(math.isfinite(value) for value in figures.values()):
+        raise MeasureError("a figure is not finite")
+    return figures
 
 
 # ---- tone ----
@@ -289,6 +447,8 @@ def main(argv=None):
     ton.add_argument("--run", required=True, help="record with the tone on VIN")
     ton.add_argument("--idle", help="record with VIN at VREF, subtracted (needed at fs/4, where the "
                      "P/N offset line lies)")
+    ton.add_argument("--idle-first", type=int, help="or the run's own clocks before the tone: the first")
+    ton.add_argument("--idle-count", type=int, help="and their count, whole periods of fs/4")
     ton.add_argument("--amp", type=float, required=True, help="tone amplitude, V")
     ton.add_argument("--freq", type=float, required=True, help="tone frequency, Hz")
     ton.add_argument("--prefix", default="", help="prefix of the printed names")
@@ -298,9 +458,20 @@ def main(argv=None):
     wak.add_argument("--level", type=float, required=True, help="READY's logic threshold, V")
     wak.add_argument("--run", nargs=2, action="append", metavar=("RECORD", "RELEASE"), required=True,
                      help="a run's record and its PD release time, s; the worst of all runs is printed")
+    sta = sub.add_parser("states")
+    sta.add_argument("--record", required=True, help="time, VOUT, A.P, A.N, B.P, B.N (wrdata, wr_singlescale)")
+    sta.add_argument("--period", type=float, required=True, help="clock period, s")
+    sta.add_argument("--first-edge", type=float, required=True, help="time of rising edge n = 0, s")
+    sta.add_argument("--lead", type=float, required=True, help="sample this long before the next rising edge, s")
+    sta.add_argument("--pulse", type=float, required=True, help="input pulse amplitude, V")
+    sta.add_argument("--clocks", type=int, required=True, help="clocks after edge 0 that the record holds")
     args = parser.parse_args(argv)
     try:
         fs = 1 / args.period
+        if args.what == "states":
+            s = state_samples(read_table(args.record, 6), args.period, args.first_edge, args.lead, args.clocks)
+            print_figures(states_figures(s, args.pulse, fs))
+            return 0
         if args.what == "wakeup":
             runs = [wakeup_figures(read_table(path, 7), float(release), args.period, args.lead, args.level)
                     for path, release in args.run]
@@ -313,8 +484,18 @@ def main(argv=None):
             d = clock_samples(read_record(args.pulsed), *window) - clock_samples(read_record(args.unpulsed), *window)
             print_figures(impulse_figures(d, args.pulse, fs, args.first))
         else:
-            x = clock_samples(read_record(args.run), *window)
-            if args.idle:
+            run = read_record(args.run)
+            x = clock_samples(run, *window)
+            if (args.idle_first is None) != (args.idle_count is None) or (args.idle and args.idle_count):
+                raise MeasureError("give --idle, or --idle-first with --idle-count")
+            if args.idle_count:
+                # the line's complex amplitude before the tone, taken off the tone's window
+                idle = clock_samples(run, args.period, args.first_edge, args.lead, args.idle_first, args.idle_count)
+                line = tone_line(idle, fs / 4, fs) * np.exp(-0.5j * math.pi * args.idle_first)
+                n = np.arange(args.first, args.first + args.count)
+                figures = tone_figures(x - np.real(line * np.exp(0.5j * math.pi * n)), args.amp, args.freq, fs)
+                figures["fs4_line_mv"] = 1e3 * abs(line)
+            elif args.idle:
                 idle = clock_samples(read_record(args.idle), *window)
                 figures = tone_figures(x - idle, args.amp, args.freq, fs)
                 figures["fs4_line_mv"] = 1e3 * abs(tone_line(idle, fs / 4, fs))

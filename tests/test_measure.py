@@ -216,6 +216,23 @@ def test_cli_tone_at_fs4_subtracts_the_idle_line(tmp_path):
     assert _cli(*TONE, "--freq", 50e3, "--run", run).returncode == 2
 
 
+@pytest.mark.parametrize("idle_first", [0, 2])
+def test_cli_tone_at_fs4_takes_the_line_before_the_tone(tmp_path, idle_first):
+    n = np.arange(220)
+    line = 0.004 * np.cos(np.pi / 2 * n + 0.3)
+    tone = np.where(n >= 20, 0.05 * np.cos(np.pi / 2 * n + 1.0), 0.0)
+    run = write_record(tmp_path / "t.txt", 0.3 + tone + line)
+    idle = ["--idle-first", idle_first, "--idle-count", 16]
+    done = _cli(*TONE, "--freq", 50e3, "--run", run, *idle)
+    assert done.returncode == 0, done.stderr
+    names = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(names["gain_db"]) == pytest.approx(20 * math.log10(50), abs=1e-6)
+    assert float(names["fs4_line_mv"]) == pytest.approx(4.0, abs=1e-6)
+    # a window of no whole period, or half of the pair of options
+    assert _cli(*TONE, "--freq", 50e3, "--run", run, "--idle-first", 0, "--idle-count", 15).returncode == 2
+    assert _cli(*TONE, "--freq", 50e3, "--run", run, "--idle-first", 0).returncode == 2
+
+
 def test_cli_fails_when_samples_lie_outside(tmp_path):
     w = resonator(50, 0.995, 50e3, 0.2)
     a = write_record(tmp_path / "a.txt", w)
@@ -297,3 +314,168 @@ def test_model_gain_mismatch_makes_an_image():
     w = vm.run(vm.tone_input(1e-3, 45e3), 600, a=vm.Path(mu=0.01, g=1.01), b=vm.Path(mu=0.01, g=0.99))
     got = measure.tone_figures(w[400:600], 1e-3, 45e3, FS)
     assert got["image_dbc"] == pytest.approx(20 * math.log10(0.01), abs=1.0)
+
+
+# ---- each path's differential state (measure.py states) ----
+
+VREF = 0.3
+
+
+def state_record(path, clocks, radii, gains=(1.0, 1.0), fc=50e3, offsets=(0.0, 0.0), alternating=(0.0, 0.0),
+                 drifts=(0.0, 0.0)):
+    """A six-column record (time, VOUT, A.P, A.N, B.P, B.N) of the two-path recursion with the pulse
+    over edges 5 and 6, held over each clock. In its active clock path p reads
+        OUT_P = VREF + (offset + alternating c(n)) / 2 + y + drift,  OUT_N = VREF - (...) / 2 - y + drift,
+    so D = 2y + offset + alternating c(n); in its idle clock both sit at VREF + drift. VOUT reads
+    OUT_P when c = + and OUT_N when c = -. The drift is a common-mode ramp over the record."""
+    w = resonator(clocks, radii[0], fc, 0.2, gains=gains, radii=radii, start=4)
+    rows = []
+    for n in range(clocks):
+        p, c = n % 2, (1 if n % 4 < 2 else -1)
+        outputs = []
+        for q in (0, 1):
+            drift = drifts[q] * n / clocks
+            if q == p:
+                half = (offsets[q] + alternating[q] * c) / 2 + c * w[n]
+                outputs += [VREF + half + drift, VREF - half + drift]
+            else:
+                outputs += [VREF + drift, VREF + drift]
+        vout = outputs[2 * p] if c > 0 else outputs[2 * p + 1]
+        t0 = EDGE0 + n * T
+        rows += [[t0 + 1e-9, vout, *outputs], [t0 + T - 1e-9, vout, *outputs]]
+    np.savetxt(path, rows)
+    return path
+
+
+def read_states(path, clocks, first_edge=EDGE0):
+    s = measure.state_samples(measure.read_table(path, 6), T, first_edge, LEAD, clocks)
+    return measure.states_figures(s, 0.2, FS)
+
+
+def peak_db(radius, gain):
+    return 20 * math.log10(gain / (1 - radius ** 2))
+
+
+STATES = ["states", "--period", T, "--first-edge", EDGE0, "--lead", LEAD, "--pulse", 0.2]
+
+
+def test_states_known_decay(tmp_path):
+    """Each path alone, r_A = 0.9995 and r_B = 0.9990, g_A = 0.99 and g_B = 1.01, read by the command."""
+    record = state_record(tmp_path / "r.txt", 207, (0.9995, 0.9990), gains=(0.99, 1.01))
+    done = _cli(*STATES, "--clocks", 207, "--record", record)
+    assert done.returncode == 0, done.stderr
+    got = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+    assert list(got) == ["radius_a", "radius_b", "pole_radius", "gain_a", "gain_b",
+                         "peak_gain_db_a", "peak_gain_db_b", "peak_gain_db", "fc_hz"]
+    assert got["radius_a"] == pytest.approx(0.9995, abs=1e-6)
+    assert got["radius_b"] == pytest.approx(0.9990, abs=1e-6)
+    assert got["pole_radius"] == pytest.approx(0.9990, abs=1e-6)
+    assert got["gain_a"] == pytest.approx(0.99, abs=1e-4)
+    assert got["gain_b"] == pytest.approx(1.01, abs=1e-4)
+    assert got["peak_gain_db_a"] == pytest.approx(peak_db(0.9995, 0.99), abs=0.01)
+    assert got["peak_gain_db_b"] == pytest.approx(peak_db(0.9990, 1.01), abs=0.01)
+    assert got["peak_gain_db"] == pytest.approx(peak_db(0.9990, 1.01), abs=0.01)
+    assert got["fc_hz"] == pytest.approx(50e3, abs=0.5)
+
+
+@pytest.mark.parametrize("radii", [(0.985, 0.998), (0.998, 0.985)])
+def test_states_unequal_radii_in_both_orders(tmp_path, radii):
+    """The design-review case over the mismatch bench's 64 clocks: the worse path sets the radius and
+    the peak gain, and the radius difference does not move fc."""
+    got = read_states(state_record(tmp_path / "r.txt", 64, radii), 64)
+    assert got["radius_a"] == pytest.approx(radii[0], abs=1e-6)
+    assert got["radius_b"] == pytest.approx(radii[1], abs=1e-6)
+    assert got["pole_radius"] == pytest.approx(0.985, abs=1e-6)
+    assert got["peak_gain_db"] == pytest.approx(peak_db(0.985, 1.0), abs=0.01)
+    assert got["fc_hz"] == pytest.approx(50e3, abs=0.5)
+
+
+def test_states_common_mode_drift_moves_nothing(tmp_path):
+    """20 mV of common-mode drift on both OTAs of path A (VOUT carries it too)."""
+    clean = read_states(state_record(tmp_path / "c.txt", 207, (0.9995, 0.9990)), 207)
+    drift = read_states(state_record(tmp_path / "d.txt", 207, (0.9995, 0.9990), drifts=(0.02, 0.0)), 207)
+    for name, value in clean.items():
+        assert drift[name] == pytest.approx(value, abs=1e-9), name
+
+
+@pytest.mark.parametrize("fc", [50100, 49900])
+def test_states_read_a_turn(tmp_path, fc):
+    """Coupled paths (a z^-1 term) centred 100 Hz off fs/4, either way: the turn is read as fc, not
+    as a radius difference."""
+    got = read_states(state_record(tmp_path / "r.txt", 207, (0.9995, 0.9995), fc=fc), 207)
+    assert got["fc_hz"] == pytest.approx(fc, abs=2)
+    assert got["radius_a"] == pytest.approx(0.9995, abs=1e-5)
+    assert got["radius_b"] == pytest.approx(0.9995, abs=1e-5)
+
+
+def test_states_offset_and_alternating_term(tmp_path):
+    """A 2 mV offset difference on path A (-1 mV on B) and the +-0.2 mV term that alternates with c."""
+    got = read_states(state_record(tmp_path / "r.txt", 207, (0.9995, 0.9990), gains=(0.99, 1.01),
+                                   offsets=(2e-3, -1e-3), alternating=(0.2e-3, -0.2e-3)), 207)
+    assert got["radius_a"] == pytest.approx(0.9995, abs=2e-6)
+    assert got["radius_b"] == pytest.approx(0.9990, abs=2e-6)
+    assert got["gain_a"] == pytest.approx(0.99, abs=1e-4)
+    assert got["fc_hz"] == pytest.approx(50e3, abs=0.5)
+
+
+def _garble(path, how):
+    lines = path.read_text().splitlines()
+    words = lines[100].split()
+    lines[100] = " ".join(words[:3] + ["0.3V"] + words[4:]) if how == "word" else " ".join(words[:5])
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("how", ["word", "columns"])
+def test_states_garbled_record_fails(tmp_path, how):
+    record = _garble(state_record(tmp_path / "r.txt", 207, (0.9995, 0.9990)), how)
+    done = _cli(*STATES, "--clocks", 207, "--record", record)
+    assert done.returncode == 2 and not done.stdout
+    assert "r.txt:101" in done.stderr
+
+
+def test_states_short_record_fails(tmp_path):
+    """A record of 150 clocks asked for 207."""
+    done = _cli(*STATES, "--clocks", 207, "--record", state_record(tmp_path / "r.txt", 150, (0.9995, 0.9990)))
+    assert done.returncode == 2 and not done.stdout
+    assert "fewer than 207 clocks" in done.stderr
+
+
+def test_states_sign_change_fails(tmp_path):
+    """Centred 400 Hz off fs/4, path A's state turns through zero within the record."""
+    done = _cli(*STATES, "--clocks", 207, "--record", state_record(tmp_path / "r.txt", 207, (0.9995, 0.9995), fc=50400))
+    assert done.returncode == 2 and not done.stdout
+    assert "changes sign" in done.stderr
+
+
+def test_states_swapped_halves_fail(tmp_path):
+    """Path A's OUT_P and OUT_N columns swapped: D has the wrong sign from the pulse on."""
+    record = state_record(tmp_path / "r.txt", 207, (0.9995, 0.9990))
+    data = np.loadtxt(record)
+    data[:, [2, 3]] = data[:, [3, 2]]
+    np.savetxt(record, data)
+    with pytest.raises(measure.MeasureError, match="path A: D changes sign or has the wrong sign"):
+        read_states(record, 207)
+
+
+def test_states_late_edge_fails(tmp_path):
+    """Edge 0 given one clock late: each path is read in its idle clocks."""
+    record = state_record(tmp_path / "r.txt", 207, (0.9995, 0.9990))
+    with pytest.raises(measure.MeasureError, match="under a tenth"):
+        read_states(record, 200, first_edge=EDGE0 + T)
+
+
+def test_states_swapped_commutator_fails(tmp_path):
+    """VOUT reading path B's other half: fc can't show it near fs/4, the VOUT check must."""
+    record = state_record(tmp_path / "r.txt", 207, (0.9995, 0.9990))
+    data = np.loadtxt(record)
+    odd = np.floor((data[:, 0] - EDGE0) / T).astype(int) % 2 == 1
+    data[odd, 1] = 2 * VREF - data[odd, 1]
+    np.savetxt(record, data)
+    with pytest.raises(measure.MeasureError, match="VOUT reads"):
+        read_states(record, 207)
+
+
+def test_states_dead_path_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="under a tenth"):
+        read_states(state_record(tmp_path / "r.txt", 207, (0.9995, 0.9990), gains=(1.0, 0.05)), 207)
