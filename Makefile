@@ -10,12 +10,13 @@ SEQ_BUILD := build/seq
 # Yosys's abc hangs on a long TMPDIR.
 export TMPDIR := /tmp
 
-.PHONY: help seq seq-check seq-bench seq-reset flow flow-check clean-seq clean-flow
+.PHONY: help seq seq-check seq-bench seq-reset seq-cosim flow flow-check clean-seq clean-flow
 help:
 	@echo "make seq          synthesise rtl/vp_seq.sv onto sg13g2_stdcell (build/seq/vp_seq.v, build/seq/vp_seq.spice)"
 	@echo "make seq-check    the sequencer's self-checking RTL bench (failures = N) and its netlist reset test in Icarus (unknown_outputs = N)"
 	@echo "make seq-bench    the self-checking RTL bench alone (Verilator)"
 	@echo "make seq-reset    the netlist reset test alone (Icarus, kit cell Verilog)"
+	@echo "make seq-cosim    the netlist for ngspice's d_cosim (Icarus) in build/seq/cosim/; part of make seq"
 	@echo "make flow         the stock OpenROAD flow (ORFS, ihp-sg13g2) on vp_seq, in build/flow/"
 	@echo "make flow-check   the flow (or its last run of the same sources): route_violations, setup_slack_ns, hold_slack_ns"
 	@echo "make clean-seq    remove build/seq;  make clean-flow  remove build/flow"
@@ -26,7 +27,7 @@ help:
 
 # Synthesis onto sg13g2_stdcell; the SPICE subcircuit is written from Yosys's JSON in the kit cells'
 # port order (rtl/json2spice.py).
-seq: $(SEQ_BUILD)/vp_seq.spice
+seq: $(SEQ_BUILD)/vp_seq.spice seq-cosim
 
 $(SEQ_BUILD)/vp_seq.v $(SEQ_BUILD)/vp_seq.json: rtl/vp_seq.sv Makefile
 	@mkdir -p $(SEQ_BUILD)
@@ -74,6 +75,17 @@ $(SEQ_RESET): $(SEQ_BUILD)/vp_seq.v tests/seq/tb_reset.sv
 	iverilog -g2012 -o $@ -s tb_reset tests/seq/tb_reset.sv $(SEQ_BUILD)/vp_seq.v \
 	  $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v 2> $(SEQ_BUILD)/iverilog.log \
 	  || { grep -v "sorry: ifnone" $(SEQ_BUILD)/iverilog.log; exit 1; }
+
+# The synthesised netlist as the whole-circuit benches co-simulate it (benches/vp_seq_cosim.spice).
+SEQ_COSIM := $(SEQ_BUILD)/cosim/vp_seq_cosim.vvp
+
+seq-cosim: $(SEQ_COSIM)
+
+$(SEQ_COSIM): benches/vp_seq_cosim.sv $(SEQ_BUILD)/vp_seq.v
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s vp_seq_cosim benches/vp_seq_cosim.sv $(SEQ_BUILD)/vp_seq.v \
+	  $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v 2> $(@D)/iverilog.log \
+	  || { grep -v "sorry: ifnone" $(@D)/iverilog.log; exit 1; }
 
 # ---- the stock flow on vp_seq (flow/run.sh) ----
 flow:

@@ -1,11 +1,11 @@
-hold: whole Veepath macro on transistors from power-up through HOLD, VREF pin while the paths are held
+hold: whole Veepath macro from power-up through HOLD (sequencer co-simulated), VREF pin while the paths are held
 * The T-switch middles float in HOLD, so no OTA drives the VREF pin through its 10 kOhm source:
 * vref_hold_mv is the largest distance of the pin from its 0.3 V source over the last 7 us of HOLD
 * (30 to 37 us), once the bias and the OTAs have started (their start kicks the pin through Cs).
 * ch_mv: the largest distance of a common-mode hold cap Ch from its OTA output at 37 us, which CH
 * keeps joined through HOLD so that the first SH after READY moves no common mode.
 .include $ROOT/netlist/veepath.spice
-.include $ROOT/netlist/vp_path.spice
+.include $ROOT/benches/vp_seq_cosim.spice
 
 .param tclk=5u
 
@@ -22,7 +22,8 @@ RIN VINS VIN 10k
 VREF VREFS 0 0.3
 RREF VREFS VREF 10k
 
-XDUT VDDA VDDD 0 CLK PD VIN VREF VOUT READY veepath
+XDUT VDDA VDDD 0 CLK PD VIN VREF VOUT READY CKS PDI HOLD veepath_core
+XSQ VDDD 0 CKS PDI HOLD READY vp_seq_cosim
 
 * NEXT STAGE
 VNX NXG 0 PULSE({vdd} 0 2.5u 10n 10n {tclk/2-10n} {tclk})
@@ -31,6 +32,9 @@ XCNX NXC 0 cap_cmim w=11.5u l=11.5u
 CRDY READY 0 5f
 
 .control
+* XSPICE devices cut trtol to 1 unless xtrtol holds a number (a bare 'set xtrtol' is not enough);
+* with it, any trtol above 1 becomes that number, here ngspice's default.
+set xtrtol=7
 save v(vref) v(ready) v(xdut.xpa.out_p) v(xdut.xpa.cht_p) v(xdut.xpa.out_n) v(xdut.xpa.cht_n) v(xdut.xpb.out_p) v(xdut.xpb.cht_p) v(xdut.xpb.out_n) v(xdut.xpb.cht_n)
 tran 20n 37u 0 50n
 meas tran vmax max v(vref) from=30u to=37u

@@ -10,6 +10,7 @@ vp_ota open-loop bench: A0 over the output range, GBW and PM with the integratin
 *      (switch gate driven to -0.3 V when open, so its leakage does not blur the settling figure);
 *      own supply for Iq.
 *  X3: dummy in unity gain at VREF.   X4: PD = 1, own supply for Ioff.
+.include $ROOT/netlist/vp_ota.spice
 Vdd vdd 0 {vdd}
 Vdd2 vdd2 0 {vdd}
 Vdd4 vdd4 0 {vdd}

@@ -4,7 +4,6 @@
 * sequencer) is the worse of the two clock states, iseq_na from VDDD (the sequencer alone).
 * The row powerdown_current runs this deck at 105 C at every process and supply corner.
 .include $ROOT/netlist/veepath.spice
-.include $ROOT/netlist/vp_path.spice
 
 * supplies ramp in 2 us with PD high, as the datasheet asks (no power-on reset inside)
 VDDA VDDA 0 PWL(0 0 2u {vdd})

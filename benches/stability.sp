@@ -12,6 +12,7 @@ vp_ota stability bench: loop gain in unity-gain reset and in the integrating con
 *      resistor OUT to the virtual ground gives the DC point (the hold switch leaks about 1 nA into
 *      the virtual ground at ff_hot, which 1 GOhm turned into a volt; 10 MOhm is 80 times Ci's
 *      impedance at 1 MHz).
+.include $ROOT/netlist/vp_ota.spice
 Vdd vdd 0 {vdd}
 Vref vref 0 0.3
 Vpd0 pd0s 0 0

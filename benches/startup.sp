@@ -3,6 +3,7 @@ vp_bias start-up bench: from the zero-current state (PD held high), PD released 
 * plus one replica of the bias's PMOS reference unit (2u/2u on PB, drain held at 0.5 V) that reads
 * the branch current Ib. PD = 1 clamps NB to VSS and PB to VDDA, so the run starts from the zero
 * state itself; PD falls at 5 us with a 10 ns edge through 1 kOhm.
+.include $ROOT/netlist/vp_ota.spice
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
 Vref vref 0 0.3

@@ -29,10 +29,18 @@ for run in "${runs[@]}"; do
     head -n 1 "$deck"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    tail -n +2 "$deck" | sed "s|\$ROOT|$root|g"
+    # an include under $ROOT is written out in place, since ngspice does not read $ROOT inside it
+    tail -n +2 "$deck" | while IFS= read -r line; do
+      case "$line" in
+        ".include \$ROOT/"*) sed "s|\$ROOT|$root|g" "$root/${line#.include \$ROOT/}" ;;
+        *) printf '%s\n' "$line" | sed "s|\$ROOT|$root|g" ;;
+      esac
+    done
     if [ "$run" != "$name" ]; then
       echo "${run#*:}" | tr ',' '\n' | sed 's/^/.param /'
     fi
+    # signoff's --at loose=N, for the tolerance study
+    if [ -n "${SIGNOFF_LOOSE:-}" ]; then echo ".param loose=$SIGNOFF_LOOSE"; fi
   } > "$dir/run.sp"
   (cd "$dir" && t0=$(date +%s) && ngspice -b run.sp > run.log 2>&1 && echo "$(( $(date +%s) - t0 ))" > seconds) &
   pids+=($!)

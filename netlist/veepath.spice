@@ -1,12 +1,19 @@
 .subckt veepath VDDA VDDD VSS CLK PD VIN VREF VOUT READY
+* ---- core: everything but the sequencer ----
+XCORE VDDA VDDD VSS CLK PD VIN VREF VOUT READY CKS PDI HOLD veepath_core
+* ---- wake-up sequencer (sg13g2_stdcell netlist from rtl/vp_seq.sv), clocked by the clock
+* generator's gated clock CKS ----
+XSQ VDDD VSS CKS PDI HOLD READY vp_seq
+.ends veepath
+
+* The whole-circuit benches other than powerdown co-simulate the sequencer on the core's last
+* ports (benches/vp_seq_cosim.spice). VDDD is not used inside: it keeps veepath's port order.
+.subckt veepath_core VDDA VDDD VSS CLK PD VIN VREF VOUT READY CKS PDI HOLD
 * ---- PD receiver: the only place that reads the PD pin (review R8) ----
 * PD must be high while the supplies ramp: there is no power-on reset inside
 XRX VDDA VSS PD PDI PDIB vp_pdrx
 * ---- bias: one beta multiplier for the four OTAs ----
 XBI VDDA VSS PDI NB PB vp_bias
-* ---- wake-up sequencer (sg13g2_stdcell netlist from rtl/vp_seq.sv), clocked by the clock
-* generator's gated clock CKS ----
-XSQ VDDD VSS CKS PDI HOLD READY vp_seq
 * ---- clock generator: phases of both paths ----
 XCG VDDA VSS CLK PDI HOLD READY RSTA CIA TMA SMA SPA SNA SHA RDA CHA RPA RNA
 + RSTB CIB TMB SMB SPB SNB SHB RDB CHB RPB RNB CKS vp_clkgen
@@ -58,4 +65,4 @@ CWRDB RDB VSS 10f
 CWCHB CHB VSS 10f
 CWRPB RPB VSS 10f
 CWRNB RNB VSS 10f
-.ends veepath
+.ends veepath_core
