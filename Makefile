@@ -22,8 +22,8 @@ help:
 	@echo "make clean-seq    remove build/seq;  make clean-flow  remove build/flow"
 	@echo "make layout       draw the path (layout/vp_path.py) into build/layout/vp_path.gds"
 	@echo "make test         the tests of the project's own code (pytest: model/)"
-	@echo "make whole BENCH=impulse CORNER=tt [SAMPLES=20]   a bench of benches/whole.toml (not in CI)"
-	@echo "make tolerance-study   64-clock records under the configuration's options and relaxed ones, tt and ss_cold"
+	@echo "make whole BENCH=image CORNER=tt [SAMPLES=20]   a bench of benches/whole.toml (not in CI)"
+	@echo "make tolerance-study   mismatch and wakeup benches under the configuration's options and the decks' schedule, tt and ss_cold"
 
 # Synthesis onto sg13g2_stdcell; the SPICE subcircuit is written from Yosys's JSON in the kit cells'
 # port order (rtl/json2spice.py).
@@ -113,7 +113,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # ---- whole-circuit benches that CI does not run (README, "CI time") ----
-BENCH ?= impulse
+BENCH ?= image
 # the image bench's rows are over mismatch seeds: SAMPLES=20
 SAMPLES ?= 0
 CORNER ?= tt
@@ -121,17 +121,20 @@ CORNER ?= tt
 whole: seq
 	signoff sim benches/whole.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --out build/whole-$(BENCH)-$(CORNER)
 
-# ---- tolerance study (doc/notes/long-run-options.md) ----
-# 64-clock records, pulsed and unpulsed, under the configuration's options (loose = 0) and with
-# reltol and vntol at ngspice's defaults (loose = 1); each set read as the impulse bench reads it.
+# ---- tolerance study (README, "Simulation time") ----
+# The mismatch deck (64 clocks after READY, no mismatch drawn) and the wakeup bench at tt and
+# ss_cold, each run under the configuration's options throughout (loose = 0) and under the decks'
+# schedule (loose = 1); model/tolerance.py compares the two arms, and fails where their time
+# points show the same options.
 TOL_CORNERS ?= tt ss_cold
-READ_RECORD := $(PYTHON) model/measure.py impulse --period 5e-6 --first-edge 37.505e-6 --lead 0.2e-6 --first 5 --count 59 --pulse 0.2
 .PHONY: tolerance-study
-tolerance-study: seq
+tolerance-study: seq layout
 	for c in $(TOL_CORNERS); do \
-	  signoff sim benches/whole.toml record --corner $$c --samples 0 --at pulse=0,0.2 --at loose=0,1 --out build/tol-$$c; \
-	done
-	for c in $(TOL_CORNERS); do for l in 0.0 1.0; do \
-	  echo "== $$c loose=$$l"; d=build/tol-$$c/spec/record/$${c}_loose_$${l}_pulse; \
-	  $(READ_RECORD) --pulsed $${d}_0.2/vout.txt --unpulsed $${d}_0.0/vout.txt; \
-	done; done
+	  signoff sim signoff/veepath.toml mismatch --corner $$c --samples 0 --at loose=0,1 --out build/tol/$$c > build/tol-$$c.log 2>&1 & \
+	  signoff sim signoff/veepath.toml wakeup --corner $$c --at loose=0,1 --out build/tol/wakeup-$$c > build/tol-wakeup-$$c.log 2>&1 & \
+	done; wait
+	status=0; for c in $(TOL_CORNERS); do \
+	  r=build/tol/$$c/spec/mismatch/$${c}_loose; w=build/tol/wakeup-$$c/spec/wakeup/$${c}_loose; \
+	  $(PYTHON) model/tolerance.py record --label "$$c " --tight $${r}_0.0 --loose $${r}_1.0 || status=1; \
+	  $(PYTHON) model/tolerance.py wakeup --label "$$c " --tight $${w}_0.0 --loose $${w}_1.0 || status=1; \
+	done; exit $$status

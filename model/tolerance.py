@@ -39,6 +39,8 @@ def arm(folder):
     points, switched = 0, False
     for log in sorted(folder.rglob("run.log")):
         text = log.read_text(errors="replace")
+        if "\nCircuit: " not in text:
+            continue   # a command bench's own log, not ngspice's
         counts = [int(match.group(1)) for match in map(POINTS.match, text.splitlines()) if match]
         if not counts:
             raise StudyError(f"{log}: no 'Accepted timepoints' line (rusage accept)")

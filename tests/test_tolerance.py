@@ -10,7 +10,7 @@ import tolerance  # noqa: E402
 
 def make_arm(folder, figures, points, switched):
     folder.mkdir(parents=True)
-    log = [f"Accepted timepoints = {points[0]}"]
+    log = ["", "Circuit: * run at tt, 1.2 v, 27 c", f"Accepted timepoints = {points[0]}"]
     if switched:
         log += ["options from 4e-05 s: reltol 0.001 trtol 7 vntol 1e-06 chgtol 1e-14",
                 f"Accepted timepoints = {points[1]}"]
