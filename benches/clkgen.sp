@@ -4,6 +4,10 @@ clkgen bench: vp_clkgen with 40 fF on every output, HOLD release, two 4-clock cy
 * Clock n = 8 starts at 61u and the clock stops high; PD and HOLD rise at 62.5u (in phase 1 of an
 * active clock of A, so the HOLD entry is seen with SHA closed). Power-down current: clock stopped
 * high (66-70u), then low (74-78u).
+* loose = 1: ngspice's default tolerances (gear and rshunt kept) and a 50 ns largest step, which
+* the whole-circuit runs use between wake-ups
+.param loose=0
+.csparam loose={loose}
 VDD vdda 0 {vdd}
 VCLK clks 0 pwl(0 0 1u 0 1.01u {vdd} 3.5u {vdd} 3.51u 0 6u 0 6.01u {vdd} 8.5u {vdd} 8.51u 0
 + 11u 0 11.01u {vdd} 13.5u {vdd} 13.51u 0 16u 0 16.01u {vdd} 18.5u {vdd} 18.51u 0
@@ -50,7 +54,13 @@ CL17 rpb 0 40f
 CL18 rnb 0 40f
 .control
 save vdda clk hold pd ready cks i(vdd) rsta cia tma tmb cha chb sma spa sna sha rda rpa rna rstb cib smb spb snb shb rdb rpb rnb
-tran 5n 78u 0 5n
+let tmax = 5n
+if loose > 0.5
+  option reltol=1e-3 trtol=7 vntol=1e-6 chgtol=1e-14
+  echo "options: reltol $reltol trtol $trtol vntol $vntol chgtol $chgtol"
+  let tmax = 50n
+end
+tran 5n 78u 0 $&tmax
 let vh = v(vdda)[0]/2
 let t_rel = 21u
 let gmin = 1e6
@@ -446,6 +456,40 @@ end
 if cks_stopped > 0
   let nerr = nerr + 1
 end
+
+* ---- window: every phase edge from HOLD release to PD, as its delay after the last CLK edge
+* (CLK crosses half supply at 1.005u + k*2.5u); and no edge at all while HOLD stands ----
+let np = length(time)
+let ta = time[0,np-2]
+let tb = time[1,np-1]
+let dmax = 0
+let nedges = 0
+foreach s rsta cia tma sma spa sna sha rda cha rpa rna rstb cib tmb smb spb snb shb rdb chb rpb rnb
+  let xa = v($s)[0,np-2]
+  let xb = v($s)[1,np-1]
+  let cr = (xa lt vh)*(xb ge vh) + (xa ge vh)*(xb lt vh)
+  let tx = ta + (vh - xa)*(tb - ta)/(xb - xa + 1 - cr)
+  let ph = tx - 1.005u
+  let dl = (ph - 2.5u*floor(ph/2.5u))*cr*(tx gt 21u)*(tx lt 62.4u)
+  if vecmax(dl) > dmax
+    let dmax = vecmax(dl)
+  end
+  let ce = cr*(tx gt 21u)*(tx lt 62.4u)
+  let nedges = nedges + mean(ce)*length(ce)
+  let cg = cr*((tx gt 0.5u)*(tx lt 21u) + (tx gt 62.7u))
+  let ng = mean(cg)*length(cg)
+  if ng > 0
+    echo "$s: $&ng edges while HOLD stands"
+    let nerr = nerr + ng
+  end
+end
+let edge_delay_max_ns = dmax*1e9
+echo "phase edges counted: $&nedges"
+echo "edge_delay_max_ns = $&edge_delay_max_ns"
 echo "order_errors = $&nerr"
+rusage trantime
+rusage tranpoints
+rusage traniter
+rusage accept
 .endc
 .end

@@ -1,248 +1,228 @@
 * LOGIC CELLS
-* NMOS 0.15/0.13 (least leakage of the lv NMOS), PMOS 0.3/0.5 (long for leakage)
+* PMOS l >= 1u: their gate area is the load that gives each node its 10 fF (Cox 12.3 fF/um2).
+* NMOS 0.3/0.13 everywhere: at ff_hot an off lv NMOS leaks 1.1 nA at l = 0.13u and 10.8 nA at
+* l = 1u, and an on one tunnels 5.5 nA/um2 through its gate (doc/notes/clkgen-nmos-leakage.md).
 * junctions: as = ad = W * 0.29 um, ps = pd = 2 (W + 0.29 um)
+* Every node inside a series stack holds a 10 fF cap_cmim (2.6 x 2.6 um, drawn over the gate): no
+* gate loads it, and below 10 fC of charge ngspice's default tolerance lets one Newton step throw it
+* to volts at a CLK edge, which the kit's MOS model does not limit (doc/notes/clkgen-gate-delays.md).
 
-.subckt vpcg_inv A Y VDD VSS
-XP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+.subckt vpcg_inv A Y VDD VSS wp=1u
+XP Y A VDD VDD sg13_lv_pmos w={wp} l=1u ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 .ends vpcg_inv
 
-* clocked inverter, driving while EN = 1 (ENB = not EN)
-.subckt vpcg_cinv A Y EN ENB VDD VSS
-XP1 P1 A VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XP2 Y ENB P1 VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XN2 Y EN N1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XN1 N1 A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-.ends vpcg_cinv
+* slow rise: a narrow long PMOS charges the next gate, so Y rises a gap after A falls and falls at
+* once; its delay moves by under 4 % over the three corners
+.subckt vpcg_sr A Y VDD VSS wp=0.15u lp=4u
+XP Y A VDD VDD sg13_lv_pmos w={wp} l={lp} ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+.ends vpcg_sr
 
-.subckt vpcg_nand2 A B Y VDD VSS
-XPA Y A VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XPB Y B VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XNA Y A N1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XNB N1 B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-.ends vpcg_nand2
+* slow-rise NOR2 (Y = not A and not B, rising a gap after the later input falls)
+.subckt vpcg_srnor2 A B Y VDD VSS wp=0.15u lp=2u
+XPA P1 A VDD VDD sg13_lv_pmos w={wp} l={lp} ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XPB Y B P1 VDD sg13_lv_pmos w={wp} l={lp} ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XCP1 P1 VSS cap_cmim w=2.6u l=2.6u
+.ends vpcg_srnor2
 
-.subckt vpcg_nand5 A B C D E Y VDD VSS
-XPA Y A VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XPB Y B VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XPC Y C VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XPD Y D VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XPE Y E VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-* five in series: twice as wide
+* slow-rise NAND2
+.subckt vpcg_srnand2 A B Y VDD VSS wp=0.15u lp=4u
+XPA Y A VDD VDD sg13_lv_pmos w={wp} l={lp} ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XPB Y B VDD VDD sg13_lv_pmos w={wp} l={lp} ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
 XNA Y A N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XNB N1 B N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XNC N2 C N3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XND N3 D N4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XNE N4 E VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-.ends vpcg_nand5
+XNB N1 B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XCN1 N1 VSS cap_cmim w=2.6u l=2.6u
+.ends vpcg_srnand2
 
-.subckt vpcg_nor2 A B Y VDD VSS
-XPA P1 A VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XPB Y B P1 VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XNA Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XNB Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+.subckt vpcg_nor2 A B Y VDD VSS wp=2u
+XPA P1 A VDD VDD sg13_lv_pmos w={wp} l=1u ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XPB Y B P1 VDD sg13_lv_pmos w={wp} l=1u ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XCP1 P1 VSS cap_cmim w=2.6u l=2.6u
 .ends vpcg_nor2
 
-.subckt vpcg_nor3 A B C Y VDD VSS
-XPA P1 A VDD VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
-XPB P2 B P1 VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
-XPC Y C P2 VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
-XNA Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XNB Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XNC Y C VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-.ends vpcg_nor3
+.subckt vpcg_nand2 A B Y VDD VSS wp=1u
+XPA Y A VDD VDD sg13_lv_pmos w={wp} l=1u ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XPB Y B VDD VDD sg13_lv_pmos w={wp} l=1u ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XNA Y A N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XNB N1 B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XCN1 N1 VSS cap_cmim w=2.6u l=2.6u
+.ends vpcg_nand2
 
-.subckt vpcg_nor4 A B C D Y VDD VSS
-* four in series, wide: RD rises a gap G after its inputs settle
-XPA P1 A VDD VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
-XPB P2 B P1 VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
-XPC P3 C P2 VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
-XPD Y D P3 VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
-XNA Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XNB Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XNC Y C VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XND Y D VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-.ends vpcg_nor4
+* Y = not ((A or B) and C)
+.subckt vpcg_oai21 A B C Y VDD VSS wp=1u
+XPA P1 A VDD VDD sg13_lv_pmos w={wp} l=1u ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XPB Y B P1 VDD sg13_lv_pmos w={wp} l=1u ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XPC Y C VDD VDD sg13_lv_pmos w={wp} l=1u ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XNA Y A N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XNB Y B N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XNC N1 C VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XCN1 N1 VSS cap_cmim w=2.6u l=2.6u
+XCP1 P1 VSS cap_cmim w=2.6u l=2.6u
+.ends vpcg_oai21
 
-* Y = A xnor B, from both polarities
-.subckt vpcg_xnor A AB B BB Y VDD VSS
-XP1 P1 A VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XP2 P1 BB VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XP3 Y AB P1 VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XP4 Y B P1 VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XN1 Y A N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XN2 N1 BB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XN3 Y AB N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XN4 N2 B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-.ends vpcg_xnor
+* clocked inverter (C2MOS), driving while EN = 1 (ENB = not EN)
+.subckt vpcg_cinv A Y EN ENB VDD VSS wp=1u
+XP1 P1 A VDD VDD sg13_lv_pmos w={wp} l=1u ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XP2 Y ENB P1 VDD sg13_lv_pmos w={wp} l=1u ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XN2 Y EN N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XN1 N1 A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XCN1 N1 VSS cap_cmim w=2.6u l=2.6u
+XCP1 P1 VSS cap_cmim w=2.6u l=2.6u
+.ends vpcg_cinv
 
-* gap G: one rhigh of 225 kOhm (76 um) into 0.5 pF cap_cmim, both edges about 0.69 R C
-.subckt vpcg_dly A Y VDD VSS
-XI1 A N1 VDD VSS vpcg_inv
-XR N1 N2 VSS rhigh w=0.5u l=76u b=0
-XC N2 VSS cap_cmim w=18.3u l=18.3u
-XI2 N2 Y VDD VSS vpcg_inv
-CW1 N1 VSS 1f
-CW2 Y VSS 1f
-.ends vpcg_dly
+* clocked NAND2, driving while EN = 1
+.subckt vpcg_cnand2 A B Y EN ENB VDD VSS wp=1u
+XPA P1 A VDD VDD sg13_lv_pmos w={wp} l=1u ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XPB P1 B VDD VDD sg13_lv_pmos w={wp} l=1u ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XPC Y ENB P1 VDD sg13_lv_pmos w={wp} l=1u ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XNC Y EN N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XNA N1 A N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XNB N2 B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XCN1 N1 VSS cap_cmim w=2.6u l=2.6u
+XCN2 N2 VSS cap_cmim w=2.6u l=2.6u
+XCP1 P1 VSS cap_cmim w=2.6u l=2.6u
+.ends vpcg_cnand2
 
-* Latch, transparent while EN = 1; clocked inverters (C2MOS) with a clocked keeper
-.subckt vpcg_latch D Q EN ENB VDD VSS
-XI D QB EN ENB VDD VSS vpcg_cinv
-XO QB Q VDD VSS vpcg_inv
-XK Q QB ENB EN VDD VSS vpcg_cinv
-CW1 QB VSS 0.5f
-.ends vpcg_latch
-
-* Flip-flop, rising edge of CK (CKB = not CK), reset R (RB = not R) gives Q = 0.
-* Master and slave are clocked inverters joined at MB alone: while CK and CKB are both low (or both
-* high) at an edge, every clocked stage can only pull one way, so D can't reach Q (no D-to-Q window).
-* Reset acts on the keepers' gates (M = 0, QB = 1), so Q stays 0 when R falls at either CK level.
-.subckt vpcg_dffr D CK CKB R RB Q QB VDD VSS
-XMI D MB CKB CK VDD VSS vpcg_cinv
-XMG MB R M VDD VSS vpcg_nor2
-XMK M MB CK CKB VDD VSS vpcg_cinv
-XSI MB S CK CKB VDD VSS vpcg_cinv
-XSG S RB QB VDD VSS vpcg_nand2
-XSK QB S CKB CK VDD VSS vpcg_cinv
-XQ QB Q VDD VSS vpcg_inv
-CW1 MB VSS 0.5f
-CW2 M VSS 0.5f
-CW3 S VSS 0.5f
-CW4 QB VSS 1f
-.ends vpcg_dffr
+* Y = S and not EB, where S is an inverter's output and SB its input: the PMOS hangs from S, so
+* Y rises and falls with S while EB stays still
+.subckt vpcg_tap S SB EB Y VDD VSS wp=2u
+XP Y EB S VDD sg13_lv_pmos w={wp} l=1u ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*wp+0.58u} pd={2*wp+0.58u}
+XNS Y SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XNE Y EB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+.ends vpcg_tap
 
 .subckt vp_clkgen VDDA VSS CLK PD HOLD READY RSTA CIA TMA SMA SPA SNA SHA RDA CHA RPA RNA
 + RSTB CIB TMB SMB SPB SNB SHB RDB CHB RPB RNB CKS
 * CLOCK INPUT AND GATING
-* C0 = CLK and not PD; PD is released only while CLK is low (PDL), so C0 and CKS start on a full
-* rising edge whatever the release phase, and are stopped at once by PD
+* C0 = CLK and EN. EN is set only while CLK is low and cleared at once by PD, so C0 and CKS start
+* on a full rising edge whatever the release phase
 XICK CLK CLKB VDDA VSS vpcg_inv
-XICI CLKB CLKI VDDA VSS vpcg_inv
-XLPD PD PDL CLKB CLKI VDDA VSS vpcg_latch
-XGC0 CLKB PD PDL C0 VDDA VSS vpcg_nor3
-XIC0 C0 C0B VDDA VSS vpcg_inv
-XIC0I C0B C0I VDDA VSS vpcg_inv
-XDC1 C0 C1 VDDA VSS vpcg_dly
-* sequencer clock, stopped once READY is high (READY taken while C0 is low: no short pulse)
-XLRD READY RDL C0B C0I VDDA VSS vpcg_latch
-XGCS C0B RDL CKS VDDA VSS vpcg_nor2
+XEN PD ENB EN VDDA VSS vpcg_nor2 wp=1u
+XENB EN CLKB ENB VDDA VSS vpcg_nor2 wp=1u
+XC0B CLK EN C0B VDDA VSS vpcg_nand2 wp=1u
+XC0 C0B C0 VDDA VSS vpcg_inv wp=3u   $ clocks the divider
+* sequencer clock, stopped once READY is high: RDL = READY and (RDL or C0 low), so READY is taken
+* only while C0 is low and CKS never gives a short pulse
+XRLB RDL C0B READY RDLB VDDA VSS vpcg_oai21 wp=0.5u   $ narrow: its PMOS stand on in PD
+XRDL RDLB RDL VDDA VSS vpcg_inv
+XCKS C0B RDL CKS VDDA VSS vpcg_nor2
 
-* HOLD: HD = HOLD + G, HD2 = HOLD + 2G, HR = HOLD or HD (counter reset)
-XIH1 HOLD HOLDB VDDA VSS vpcg_inv
-XIH2 HOLDB HOLDI VDDA VSS vpcg_inv
-XDHD HOLDI HD VDDA VSS vpcg_dly
-XDHD2 HD HD2 VDDA VSS vpcg_dly
-XIHD HD HDB VDDA VSS vpcg_inv
-XGHR HOLDB HDB HR VDDA VSS vpcg_nand2
-XIHR HR HRB VDDA VSS vpcg_inv
-XGHH HOLDI HD2 HH2B VDDA VSS vpcg_nor2
+* HOLD: HR = HOLD with a late fall (counter reset, TM), HS = HOLD a gap late both ways (CH)
+XHB HOLD HOLDB VDDA VSS vpcg_inv
+XHRB HOLD HRB VDDA VSS vpcg_sr
+XHR HRB HR VDDA VSS vpcg_inv wp=0.5u   $ narrow: its PMOS stands on in PD
+XHS HRB HS VDDA VSS vpcg_sr
+XHSB HS HSB VDDA VSS vpcg_inv
 
-* JOHNSON COUNTER: J0 <- not J1, J1 <- J0 (n = 0..3 is 00 10 11 01)
-XF0 J1B C0I C0B HR HRB J0 J0B VDDA VSS vpcg_dffr
-XF1 J0 C0I C0B HR HRB J1 J1B VDDA VSS vpcg_dffr
-* Q = path A idle = J0 xor J1 (QB straight from the XNOR)
-XGX J0 J0B J1 J1B QB VDDA VSS vpcg_xnor
-XIQ QB Q VDDA VSS vpcg_inv
-XDQ1 Q Q1 VDDA VSS vpcg_dly
-XDQ2 Q1 Q2 VDDA VSS vpcg_dly
-XIQ1 Q1 QB1 VDDA VSS vpcg_inv
-XIQ2 Q2 QB2 VDDA VSS vpcg_inv
+* PHASE WINDOWS
+* P1 = C0 a long gap late (SH), P2 = C0 low a gap late (RD); both off at once in HOLD
+XP1 C0B HOLD P1 VDDA VSS vpcg_srnor2 lp=4u   $ about 19 ns
+XP1B P1 P1B VDDA VSS vpcg_inv
+XP2 HOLD C0 P2 VDDA VSS vpcg_srnor2   $ about 10 ns
 
-* PATH A (idle = Q, sign + = J0B)
-XA1 Q Q1 XRA VDDA VSS vpcg_nand2
-XA2 XRA HOLDB RSTA VDDA VSS vpcg_nand2
-XA3 QB QB1 XCA VDDA VSS vpcg_nand2
-XA4 XCA HOLDB CIA VDDA VSS vpcg_nand2
-* TM = CI but not in HOLD, and never with RST: the T-switch middle is tied to VREF only while the
-* path is active (RST in the gate keeps the two apart at HOLD's edges too)
-XA4T XCA HOLD RSTA TMA VDDA VSS vpcg_nor3
-XA5 Q1 Q2 XSA VDDA VSS vpcg_nand2
-XA6 XSA HDB SMA VDDA VSS vpcg_nand2
-XA7 SMA J0B XPA VDDA VSS vpcg_nand2
-XA8 XPA SPA VDDA VSS vpcg_inv
-XA9 SMA J0 XNA VDDA VSS vpcg_nand2
-XA10 XNA SNA VDDA VSS vpcg_inv
-* SH: C1 keeps it low while the counter moves at the rising edge
-XA11 C0 C1 QB QB2 HH2B XHA VDDA VSS vpcg_nand5
-XA12 XHA SHA VDDA VSS vpcg_inv
-XA13 C0 C1 Q HOLDI RDA VDDA VSS vpcg_nor4
-* CH = RD + HD: the common-mode hold caps also take the reset outputs through HOLD (HD keeps
-* CH clear of SH at HOLD's edges)
-XA13I RDA RDAB VDDA VSS vpcg_inv
-XA13H RDAB HDB CHA VDDA VSS vpcg_nand2
-XA14 RDA J0B XQA VDDA VSS vpcg_nand2
-XA15 XQA RPA VDDA VSS vpcg_inv
-XA16 RDA J0 XMA VDDA VSS vpcg_nand2
-XA17 XMA RNA VDDA VSS vpcg_inv
+* DIVIDER
+* Q = path A idle, a toggle flop; reset to 0 by HRB at the master's input (released a gap after
+* HOLD, so the edge that HOLD follows does not count) and by HOLDB in the slave.
+* The master is reset at its input so that MB stays high in both phases; reset in its loop left
+* MB low through phase 2, and at ff_hot Q pulsed at each rising edge in HOLD.
+XMI QB HRB MB C0B C0 VDDA VSS vpcg_cnand2
+XMG MB M VDDA VSS vpcg_inv
+XMK M MB C0 C0B VDDA VSS vpcg_cinv
+XSI MB Q C0 C0B VDDA VSS vpcg_cinv wp=2u   $ Q's fan-out
+XSG Q HOLDB QB VDDA VSS vpcg_nand2 wp=1u
+XSK QB Q C0B C0 VDDA VSS vpcg_cinv
+* Sampling signs (1 = +): a Johnson pair of latches clocked by Q. SA (path A) takes not SB while
+* A is idle; SB takes SA while A is active, so SB holds A's sign across the edge where A goes idle
+* (RP/RN of A read it) and SAB holds B's across the edge where B goes idle. HOLD sets both to +.
+XAI SB SA Q QB VDDA VSS vpcg_cinv wp=0.5u   $ sign latches narrow: on in PD
+XAG SA HOLD SAB VDDA VSS vpcg_nor2 wp=0.5u
+XAK SAB SA QB Q VDDA VSS vpcg_cinv wp=0.5u
+XBI SAB SB QB Q VDDA VSS vpcg_cinv wp=0.5u
+XBG SB SBB VDDA VSS vpcg_inv wp=0.5u
+XBK SBB SB Q QB VDDA VSS vpcg_cinv wp=0.5u
 
-* PATH B (idle = QB, sign + = J1B)
-XB1 QB QB1 XRB VDDA VSS vpcg_nand2
-XB2 XRB HOLDB RSTB VDDA VSS vpcg_nand2
-XB3 Q Q1 XCB VDDA VSS vpcg_nand2
-XB4 XCB HOLDB CIB VDDA VSS vpcg_nand2
-XB4T XCB HOLD RSTB TMB VDDA VSS vpcg_nor3
-XB5 QB1 QB2 XSB VDDA VSS vpcg_nand2
-XB6 XSB HDB SMB VDDA VSS vpcg_nand2
-XB7 SMB J1B XPB VDDA VSS vpcg_nand2
-XB8 XPB SPB VDDA VSS vpcg_inv
-XB9 SMB J1 XNB VDDA VSS vpcg_nand2
-XB10 XNB SNB VDDA VSS vpcg_inv
-XB11 C0 C1 Q Q2 HH2B XHB VDDA VSS vpcg_nand5
-XB12 XHB SHB VDDA VSS vpcg_inv
-XB13 C0 C1 QB HOLDI RDB VDDA VSS vpcg_nor4
-XB13I RDB RDBB VDDA VSS vpcg_inv
-XB13H RDBB HDB CHB VDDA VSS vpcg_nand2
-XB14 RDB J1B XQB VDDA VSS vpcg_nand2
-XB15 XQB RPB VDDA VSS vpcg_inv
-XB16 RDB J1 XMB VDDA VSS vpcg_nand2
-XB17 XMB RNB VDDA VSS vpcg_inv
+* PATH A (idle = Q or HOLD)
+* UA rises a gap after A goes idle and falls at once; RSTA is also CIB
+XUA QB HOLDB UA VDDA VSS vpcg_srnand2 wp=0.3u lp=4u   $ about 8 ns
+XRAB UA RSTAB VDDA VSS vpcg_inv wp=2u   $ RSTA, YA, RDAB, TMB
+XRA RSTAB RSTA VDDA VSS vpcg_inv wp=1.5u   $ two nets: RSTA, CIB
+* SM: off a gap after A goes active, on two gaps after it goes idle
+XYA RSTAB YA VDDA VSS vpcg_sr wp=0.3u lp=6u   $ about 7 ns
+XSMAB YA SMAB VDDA VSS vpcg_sr wp=0.3u lp=3.5u   $ about 7 ns
+XSMA SMAB SMA VDDA VSS vpcg_inv wp=1.5u
+XSPA SMA SMAB SAB SPA VDDA VSS vpcg_tap wp=1.5u
+XSNA SMA SMAB SA SNA VDDA VSS vpcg_tap wp=1.5u
+* TM = CI but not in HOLD, and never with RST (HR falls after RSTA at HOLD's end)
+XTMA HR RSTBB TMA VDDA VSS vpcg_nor2 wp=1.5u
+* SH: P1 and two gaps after A goes active (SMBB falls then)
+XSHA P1B SMBB SHA VDDA VSS vpcg_nor2
+XRDAB P2 RSTAB RDAB VDDA VSS vpcg_nand2 wp=0.5u
+XRDA RDAB RDA VDDA VSS vpcg_inv wp=2u
+XRPA RDA RDAB SBB RPA VDDA VSS vpcg_tap wp=1.5u
+XRNA RDA RDAB SB RNA VDDA VSS vpcg_tap wp=1.5u
+* CH = RD + HS: the common-mode hold caps also take the reset outputs through HOLD
+XCHA RDAB HSB CHA VDDA VSS vpcg_nand2 wp=1u
+
+* PATH B (idle = QB; in HOLD Q is held at 0)
+XUB Q UB VDDA VSS vpcg_sr wp=0.3u lp=4u   $ about 8 ns
+XRBB UB RSTBB VDDA VSS vpcg_inv wp=2u   $ RSTB, YB, RDBB, TMA
+XRB RSTBB RSTB VDDA VSS vpcg_inv wp=1.5u   $ two nets: RSTB, CIA
+XYB RSTBB YB VDDA VSS vpcg_sr wp=0.3u lp=6u   $ about 7 ns
+XSMBB YB SMBB VDDA VSS vpcg_sr wp=0.3u lp=3.5u   $ about 7 ns
+XSMB SMBB SMB VDDA VSS vpcg_inv wp=1.5u
+XSPB SMB SMBB SBB SPB VDDA VSS vpcg_tap wp=1.5u
+XSNB SMB SMBB SB SNB VDDA VSS vpcg_tap wp=1.5u
+XTMB HR RSTAB TMB VDDA VSS vpcg_nor2 wp=1.5u
+XSHB P1B SMAB SHB VDDA VSS vpcg_nor2
+XRDBB P2 RSTBB RDBB VDDA VSS vpcg_nand2 wp=0.5u
+XRDB RDBB RDB VDDA VSS vpcg_inv wp=2u
+XRPB RDB RDBB SA RPB VDDA VSS vpcg_tap wp=1.5u
+XRNB RDB RDBB SAB RNB VDDA VSS vpcg_tap wp=1.5u
+XCHB RDBB HSB CHB VDDA VSS vpcg_nand2 wp=1u
+
+* RST of one path and CI of the other are one net (Q and Q delayed, or HOLD), driven once
+RWAB RSTA CIB 10
+RWBA RSTB CIA 10
 
 * WIRE LOADS (estimated)
-* nets that cross the block (clock, HOLD, counter, phase lines of both paths)
-CWCLKB CLKB VSS 2f
+* nets that cross the block (clock, HOLD, divider, phase windows)
+CWCLKB CLKB VSS 1f
 CWC0 C0 VSS 3f
 CWC0B C0B VSS 3f
-CWC0I C0I VSS 3f
-CWC1 C1 VSS 3f
-CWHB HOLDB VSS 3f
-CWHI HOLDI VSS 3f
-CWHD HDB VSS 2f
-CWHR HR VSS 2f
-CWHRB HRB VSS 2f
-CWHH HH2B VSS 2f
-CWJ0 J0 VSS 3f
-CWJ0B J0B VSS 3f
-CWJ1 J1 VSS 3f
-CWJ1B J1B VSS 3f
+CWHB HOLDB VSS 2f
+CWHR HR VSS 3f
+CWHSB HSB VSS 2f
+CWP1B P1B VSS 2f
+CWP2 P2 VSS 2f
 CWQ Q VSS 3f
 CWQB QB VSS 3f
-CWQ1 Q1 VSS 3f
-CWQB1 QB1 VSS 2f
-CWQ2 Q2 VSS 3f
-CWQB2 QB2 VSS 2f
+CWSA SA VSS 2f
+CWSAB SAB VSS 2f
+CWSB SB VSS 2f
+CWSBB SBB VSS 2f
+CWRSTAB RSTAB VSS 2f
+CWRSTBB RSTBB VSS 2f
+CWSMAB SMAB VSS 2f
+CWSMBB SMBB VSS 2f
 * local nets
-CWCLKI CLKI VSS 1f
-CWPDL PDL VSS 1f
+CWEN EN VSS 1f
+CWENB ENB VSS 1f
 CWRDL RDL VSS 1f
-CWHD2 HD2 VSS 1f
-CWHDT HD VSS 1f
-CWXRA XRA VSS 1f
-CWXCA XCA VSS 1f
-CWXSA XSA VSS 1f
-CWXPA XPA VSS 1f
-CWXNA XNA VSS 1f
-CWXHA XHA VSS 1f
-CWXQA XQA VSS 1f
-CWXMA XMA VSS 1f
-CWXRB XRB VSS 1f
-CWXCB XCB VSS 1f
-CWXSB XSB VSS 1f
-CWXPB XPB VSS 1f
-CWXNB XNB VSS 1f
-CWXHB XHB VSS 1f
-CWXQB XQB VSS 1f
-CWXMB XMB VSS 1f
+CWRDLB RDLB VSS 1f
+CWHRB HRB VSS 1f
+CWHS HS VSS 1f
+CWP1 P1 VSS 1f
+CWMB MB VSS 1f
+CWM M VSS 1f
+CWUA UA VSS 1f
+CWUB UB VSS 1f
+CWYA YA VSS 1f
+CWYB YB VSS 1f
 CWRDAB RDAB VSS 1f
 CWRDBB RDBB VSS 1f
 .ends vp_clkgen

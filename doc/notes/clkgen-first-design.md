@@ -25,3 +25,5 @@ order_errors = 0 at tt, ss_cold and ff_hot (signoff sim signoff/veepath.toml clk
 ff_hot is 48 nA against 40 (same run). Both stand in signoff/pending. One SH glitch was met on the
 way: SH = C0 & (A active) rose for 1 ns at the edge where A goes idle, before the counter moved;
 C1 (C0 delayed by G) in the gate holds it low.
+
+**Later.** The third design (clkgen-gate-delays.md) replaces the RC cells with gate delays.
