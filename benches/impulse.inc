@@ -42,7 +42,7 @@ CRDY READY 0 5f
 .option klu
 .save v(vout) v(ready) v(xdut.xpa.out_p) v(xdut.xpa.out_n) v(xdut.xpb.out_p) v(xdut.xpb.out_n)
 + vdda#branch
-.tran 20n {tedge0+nclk*tclk} 0 250n
+.tran 20n {tedge0+nclk*tclk} 0 50n
 .control
 * trtol stays 7 under the defaults: XSPICE devices otherwise reset it to 1 at each resume
 set xtrtol=7

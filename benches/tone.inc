@@ -37,7 +37,7 @@ CRDY READY 0 5f
 
 .option klu
 .save v(vout)
-.tran 20n {tedge0+217*tclk} 0 250n
+.tran 20n {tedge0+217*tclk} 0 50n
 .control
 * trtol stays 7 under the defaults: XSPICE devices otherwise reset it to 1 at each resume
 set xtrtol=7

@@ -47,7 +47,7 @@ XCNX NXC 0 cap_cmim w=11.5u l=11.5u
 CRDY READY 0 5f
 
 .save v(vout) v(ready) v(xdut.xpa.out_p) v(xdut.xpa.out_n) v(xdut.xpb.out_p) v(xdut.xpb.out_n)
-.tran 10n 280u 0 250n
+.tran 10n 280u 0 50n
 .control
 * trtol stays 7 under the defaults: XSPICE devices otherwise reset it to 1 at each resume
 set xtrtol=7

@@ -169,11 +169,12 @@ def state_samples(data, period, first_edge, lead, clocks):
             "cm_a": (column[1] + column[2]) / 2, "cm_b": (column[3] + column[4]) / 2}
 
 
-def two_path_states(rho, kappa, pulse, clocks):
+def two_path_states(rho, kappa, pulse, clocks, drift=(0.0, 0.0)):
     """y[g, p, n]: path p's state at the end of clock n for a unit gain of path g (the other's 0),
     from the architecture's recursion
-        y_p <- rho_p y_p + g_p c(n) u(n-1) + kappa c(n) w(n-1),   w(n) = c(n) y_p,
+        y_p <- rho_p(n) y_p + g_p c(n) u(n-1) + kappa c(n) w(n-1),   w(n) = c(n) y_p,
     with p = n mod 2 active in clock n and u = pulse over clocks 4 and 5 (sampled at edges 5 and 6).
+    rho_p(n) = rho_p - drift_p (n / clocks - 1/2): rho_p is the retention at mid-record.
     A path holds its state through its idle clock."""
     out = np.zeros((2, 2, clocks))
     y = [[0.0, 0.0], [0.0, 0.0]]
@@ -181,8 +182,9 @@ def two_path_states(rho, kappa, pulse, clocks):
     for n in range(clocks):
         p, c = n % 2, (1.0 if n % 4 < 2 else -1.0)
         kick = c * pulse if n in (5, 6) else 0.0
+        r = rho[p] - drift[p] * (n / clocks - 0.5)
         for g in (0, 1):
-            y[g][p] = rho[p] * y[g][p] + (kick if g == p else 0.0) + kappa * c * w[g]
+            y[g][p] = r * y[g][p] + (kick if g == p else 0.0) + kappa * c * w[g]
             w[g] = c * y[g][p]
         out[:, :, n] = y
     return out
@@ -230,19 +232,21 @@ def states_figures(s, pulse, fs):
     d = np.where(path == 0, s["d_a"][order], s["d_b"][order])
     fixed = [(path == p) * 1.0 for p in (0, 1)] + [(path == p) * c[order] for p in (0, 1)]
 
+    # A path's loss grows with its state (the hold switches leak more at larger y), so each loss
+    # may drift linearly over the record; the figures take it at mid-record.
     def fit(kappa):
-        """Both paths' losses 1 - rho_p at this coupling, with the offsets, alternations and gains
-        solved linearly (result.weights)."""
+        """Both paths' losses 1 - rho_p and their drifts at this coupling, with the offsets,
+        alternations and gains solved linearly (result.weights)."""
         def basis(losses):
-            y = two_path_states((1 - losses[0], 1 - losses[1]), kappa, pulse, clocks)
+            y = two_path_states((1 - losses[0], 1 - losses[1]), kappa, pulse, clocks, losses[2:])
             return np.column_stack(fixed + [2 * y[g, path, order] for g in (0, 1)])
 
         def residual(losses):
             b = basis(losses)
             return b @ np.linalg.lstsq(b, d, rcond=None)[0] - d
 
-        result = least_squares(residual, starts, bounds=((-0.5, -0.5), (0.9, 0.9)), x_scale=1e-3,
-                               xtol=1e-15, ftol=1e-15, gtol=1e-15)
+        result = least_squares(residual, starts + [0.0, 0.0], bounds=((-0.5, -0.5, -0.5, -0.5), (0.9, 0.9, 0.5, 0.5)),
+                               x_scale=1e-3, xtol=1e-15, ftol=1e-15, gtol=1e-15)
         result.weights = np.linalg.lstsq(basis(result.x), d, rcond=None)[0]
         return result
 
@@ -273,24 +277,34 @@ def states_figures(s, pulse, fs):
     if not rms < 0.01 * abs(pulse):
         raise MeasureError(f"the states do not follow the two-path recursion ({1e3 * rms:.3g} mV rms left)")
 
+    # A radius of 1 or more is a measured figure (a pole on or outside the unit circle), printed
+    # as it is; the peak gain g / (1 - r^2) has no value there and is not printed.
     out = {}
     for p, name in enumerate("ab"):
         rho, gain = 1 - result.x[p], result.weights[4 + p]
-        if not (0 < rho < 1 and 0 < gain < math.inf):
-            raise MeasureError(f"path {name.upper()}: rho = {rho:.6g} a step and g = {gain:.4g}: "
-                               "no decay or no gain, so no peak gain at fs/4")
-        out[f"radius_{name}"] = math.sqrt(rho)
-        out[f"gain_{name}"] = float(gain)
-        out[f"peak_gain_db_{name}"] = 20 * math.log10(gain / (1 - rho))
-    figures = {"radius_a": out["radius_a"], "radius_b": out["radius_b"],
-               "pole_radius": min(out["radius_a"], out["radius_b"]),
-               "gain_a": out["gain_a"], "gain_b": out["gain_b"],
-               "peak_gain_db_a": out["peak_gain_db_a"], "peak_gain_db_b": out["peak_gain_db_b"],
-               "peak_gain_db": min(out["peak_gain_db_a"], out["peak_gain_db_b"])}
+        if not (0 < rho and 0 < gain < math.inf):
+            raise MeasureError(f"path {name.upper()}: rho = {rho:.6g} a step and g = {gain:.4g}: no decay read")
+        out[name] = (math.sqrt(rho), float(gain), float(result.x[2 + p]))
+    # the worse path: the one whose state grows, where one does, else the faster decay
+    radii = (out["a"][0], out["b"][0])
+    figures = {"radius_a": radii[0], "radius_b": radii[1],
+               "pole_radius": max(radii) if max(radii) >= 1 else min(radii),
+               "gain_a": out["a"][1], "gain_b": out["b"][1],
+               "loss_drift_a": out["a"][2], "loss_drift_b": out["b"][2]}
+    peaks = {}
+    for name in "ab":
+        rho = figures[f"radius_{name}"] ** 2
+        if rho < 1:
+            peaks[f"peak_gain_db_{name}"] = 20 * math.log10(figures[f"gain_{name}"] / (1 - rho))
+        else:
+            print(f"measure.py: path {name.upper()}: r = {math.sqrt(rho):.6f}, no peak gain", file=sys.stderr)
+    figures.update(peaks)
+    if len(peaks) == 2:
+        figures["peak_gain_db"] = min(peaks.values())
 
     # centre: psi, the state's turn over one step of each path (A then B), adds to the half turn
     # that c(n) makes in two clocks; kappa > 0 turns it back, below fs/4
-    rho_a, rho_b = 1 - result.x
+    rho_a, rho_b = 1 - result.x[:2]
     step = np.array([[rho_a - kappa ** 2, -kappa * rho_b], [kappa, rho_b]])
     psi = float(np.max(np.abs(np.angle(np.linalg.eigvals(step)))))
     figures["fc_hz"] = fs / 4 - math.copysign(psi, kappa) * fs / (4 * math.pi)

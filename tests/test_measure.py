@@ -365,8 +365,8 @@ def test_states_known_decay(tmp_path):
     done = _cli(*STATES, "--clocks", 207, "--record", record)
     assert done.returncode == 0, done.stderr
     got = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
-    assert list(got) == ["radius_a", "radius_b", "pole_radius", "gain_a", "gain_b",
-                         "peak_gain_db_a", "peak_gain_db_b", "peak_gain_db", "fc_hz"]
+    assert list(got) == ["radius_a", "radius_b", "pole_radius", "gain_a", "gain_b", "loss_drift_a",
+                         "loss_drift_b", "peak_gain_db_a", "peak_gain_db_b", "peak_gain_db", "fc_hz"]
     assert got["radius_a"] == pytest.approx(0.9995, abs=1e-6)
     assert got["radius_b"] == pytest.approx(0.9990, abs=1e-6)
     assert got["pole_radius"] == pytest.approx(0.9990, abs=1e-6)
@@ -388,6 +388,18 @@ def test_states_unequal_radii_in_both_orders(tmp_path, radii):
     assert got["pole_radius"] == pytest.approx(0.985, abs=1e-6)
     assert got["peak_gain_db"] == pytest.approx(peak_db(0.985, 1.0), abs=0.01)
     assert got["fc_hz"] == pytest.approx(50e3, abs=0.5)
+
+
+@pytest.mark.parametrize("radii", [(1.0003, 0.9995), (0.9995, 1.0003)])
+def test_states_growing_path_is_read_in_both_orders(tmp_path, radii):
+    """A state that grows is a measured radius over 1, and the worse path; it has no peak gain."""
+    got = read_states(state_record(tmp_path / "r.txt", 207, radii), 207)
+    assert got["radius_a"] == pytest.approx(radii[0], abs=1e-6)
+    assert got["radius_b"] == pytest.approx(radii[1], abs=1e-6)
+    assert got["pole_radius"] == pytest.approx(1.0003, abs=1e-6)
+    grows, decays = ("a", "b") if radii[0] > 1 else ("b", "a")
+    assert f"peak_gain_db_{grows}" not in got and "peak_gain_db" not in got
+    assert got[f"peak_gain_db_{decays}"] == pytest.approx(peak_db(0.9995, 1.0), abs=0.01)
 
 
 def test_states_common_mode_drift_moves_nothing(tmp_path):
