@@ -1,8 +1,9 @@
 Design review
 =============
 
-Findings of the reviews of the plan (R1 to R13, and case 1 of the second reading) and of the first
-circuit (V1 to V9), each with its failing case, severity, fix and the run that covers it. Figures
+Findings of the reviews of the plan (R1 to R13, and case 1 of the second reading), of the first
+circuit (V1 to V9) and of the landed circuit (V10 to V19), each with its failing case, severity,
+fix and the run that covers it. Figures
 come from the schematic (transistor netlists) unless a row says otherwise: the drawn path's
 figures come from its extraction (signoff/vp_path.toml) and the model's from the model bench's
 block runs. "Not run yet" means exactly that.
@@ -177,3 +178,73 @@ block runs. "Not run yet" means exactly that.
      - PDI driver 4u/0.5u PMOS and 2 x 1.2u/0.13u NMOS (vp_pdrx)
      - pdrx bench with 1 pF on PDI: 10-90 % rise 6.3, 7.1, 5.9 ns at tt, ss_cold, ff_hot (42.8,
        46.2, 41.3 ns before). R8's runt runs not built yet
+   * - V10
+     - the RC non-overlap put phase edges 80-180 ns after each CLK edge, where ngspice's step has
+       grown; PSP has no Newton limiting, so the run died under any looser options, and the tight
+       ones cost about 1 500 points a clock; the sequencer's 194 MOS were a third of every iteration
+     - serious
+     - vp_clkgen rebuilt: gaps from slow-rise gate stages, 180 MOS, every named node at least
+       12.8 fF of PMOS gates and wire, a 10 fF cap_cmim on every stack node; the sequencer
+       co-simulated (d_cosim on its synthesised netlist, benches/vp_seq_cosim.spice) in every
+       whole-circuit bench but powerdown; ngspice's defaults between the supply ramp, the PD
+       edges and the wake-ups, with a 50 ns largest step
+     - clkgen bench (schematic), both option sets, three corners: gaps 6.7 to 15.4 ns, every edge
+       within 34.7 ns of its CLK edge, order_errors = 0 (doc/notes/clkgen-gate-delays.md). Impulse
+       bench, 207 clocks: about 220 time points a clock after 40 us, 1 094 to 1 140 s of ngspice
+       time a run with six side by side (doc/notes/divider-large-step.md); CPU and iterations in
+       the README's cost table. The co-simulated READY is within 0.7 ns of the transistor
+       sequencer's at three corners (hold decks to 45 us)
+   * - V11
+     - the noise row is missed (57.9, 50.0, 65.5 uV)
+     - serious
+     - not taken up here: the noise estimate and the circuit's sizing against it are open
+     - signoff/pending (noise)
+   * - V12
+     - the per-path fit does not settle near fs/4, and each impulse sample took two transients
+     - moderate
+     - one transient a sample: each path's radius and gain from its differential state OUT_P -
+       OUT_N at the end of its active clocks, fc from the two paths' recursion
+       (measure.py states), with its tests (known decay, unequal and growing radii in both
+       orders, a turn of 100 Hz, common-mode drift, offsets, garbled, short and swapped records)
+     - impulse and mismatch benches in CI (README, Results)
+   * - V13
+     - thin margin at ff_hot (path A 0.99413; drawn path 0.00428 a step against 0.004)
+     - moderate
+     - not taken up here: the hold switch's sizing is open
+     - signoff/pending (path-loss-budget, hold-switch)
+   * - V14
+     - the 20-seed rows asked for 20 transients of 207 clocks
+     - serious
+     - the locked rows read the mismatch bench: the impulse deck over 64 clocks after READY, one
+       transient a seed
+     - mismatch bench in CI, 20 seeds at tt (README, Results)
+   * - V15
+     - a switch of options after READY can fail silently
+     - serious
+     - `stop when time = T` only, the transient run from the .tran card, `option`, `resume`;
+       `set xtrtol=7` (a bare `set xtrtol` is not enough: doc/notes/cosim-xtrtol.md); each
+       deck echoes the option variables after each switch
+     - the tolerance study (make tolerance-study, model/tolerance.py) fails where both arms
+       took the same time points; README, "Simulation time"
+   * - V16
+     - the measured wake-up would run under the loose options
+     - serious
+     - the wakeup deck runs the configuration's options from before PD rises (175 us) to its end,
+       through the release and the second wake-up
+     - tolerance study, wakeup figures under both arms (README, "Simulation time")
+   * - V17
+     - a radius tolerance of 1e-4 is too loose near r = 1
+     - serious
+     - the tolerance study compares each path's 1 - r^2 within 3 %
+     - tolerance study (README, "Simulation time"); the model's 207-clock comparison is open
+   * - V18
+     - the noise estimate does not follow each sampling event in its own configuration
+     - moderate
+     - not taken up here
+     - signoff/pending (noise)
+   * - V19
+     - extra CLK breakpoints cost 22 % and cured nothing; tone and tone45 are two runs
+     - moderate
+     - no extra breakpoints: CLK is a PULSE with 10 ns edges; tone and tone45 are two benches,
+       each with its minutes
+     - README's cost table

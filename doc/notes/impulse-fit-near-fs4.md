@@ -68,3 +68,14 @@ A per-path reading that the records can't bend: for instance the envelope of eac
 differential (P + N)/2, with the phase of the joint fit, tested on synthetic records whose halves
 differ in gain and common mode, and then the records read again. Until then the per-path
 radii of the records are not taken as the circuit's; signoff/pending says so.
+
+## One transient a sample (measure.py states)
+The impulse bench now reads each path's differential state OUT_P - OUT_N at the end of its
+active clocks, with no unpulsed twin. Each path's radius and gain come from the architecture's
+two-path recursion fitted to those states, with the pre-pulse offset, the alternating input-like
+offset, and a linear drift of each path's loss over the record: the circuit's loss depends on the
+state's size (ff_hot: the decay slows from 0.9975 to 0.9985 a clock as the state halves, impulse
+bench), and without the drift term the fit left 4.6 mV rms and was refused. The radii are the
+losses at mid-record. A coupling between the paths (a turn of the resonance off fs/4) is fitted
+only where it takes three quarters of the residual; on the circuit's records so far it never
+has, so fc reads 50 000 Hz exactly (pending: impulse-fc).
