@@ -13,20 +13,21 @@ at a node near 0.3 V.
 
 This is a first cut at transistor level (hand-written SPICE on the kit's sg13_lv MOS, cap_cmim and
 rhigh, and a sequencer synthesised onto sg13g2_stdcell). One path is drawn (layout/vp_path.py,
-`make layout`): it passes DRC and LVS, and its extraction meets the path's own rows
-(signoff/vp_path.toml), but the whole circuit still simulates the schematic path. The behavioural
-model (model/veepath_model.py) takes its parameters and its noise estimate from short block runs
-(the model bench), and the image bench reads each seed's path mismatch from a two-path deck; both
-run by hand for now. The resonator's own whole-circuit rows (impulse, tone, wake-up) do not run in
-CI: a 200-clock transient of the whole macro takes about 3 h here (see "CI time"). What is met and
-what is not is in the table below and in signoff/pending.
+`make layout`): it passes DRC and LVS, its extraction meets the path's own rows
+(signoff/vp_path.toml), and both paths of every whole-circuit bench are that extraction. The
+whole-circuit rows (impulse at three corners, the 20-seed mismatch run, the 50 and 45 kHz tones,
+the wake-up at three corners) run in CI. They are affordable because the clock generator makes
+its non-overlap from gate delays, the sequencer is co-simulated in Icarus, and the decks run at
+ngspice's default tolerances between the supply ramp, the PD edges and the wake-ups ("Simulation
+time"). The behavioural model (model/veepath_model.py) and the image bench still run by hand. What
+is met and what is not is in the table below and in signoff/pending.
 
 ```
  VIN ──┬──► PATH A (vp_path: 2 x vp_ota, vp_sw, vp_caps) ──┐
        └──► PATH B (vp_path: 2 x vp_ota, vp_sw, vp_caps) ──┴─► output commutator ─► VOUT
  VREF ─► charge branch (top plates, 4 pF) ; quiet branch (200 kOhm rhigh + 2 pF) ─► OTA inputs
- CLK ──► vp_clkgen: PD gate (released while CLK is low), Johnson counter (path = J0 xor J1,
-         signs = J0, J1), RC non-overlap delays, phase gates ──► all switches
+ CLK ──► vp_clkgen: PD gate (enabled only while CLK is low), toggle flop (path), a Johnson
+         pair of sign latches, slow-rise gate delays, phase gates ──► all switches
          CKS (stopped once READY is high) ──► vp_seq
  PD ─► vp_pdrx (Schmitt) ─► PDI ─┬─► vp_bias (beta multiplier, start-up, power-down) ─► NB, PB
                                  ├─► vp_ota x4 power-down, vp_clkgen gating
@@ -47,139 +48,130 @@ signoff/veepath.toml.
 
 Set-up, from a clone on this kind of machine (the IHP kit in $PDK_ROOT, ORFS in $FLOW_HOME):
 
-    bash .ci/run                                          # everything CI does
-    make test                                             # the tests (pytest: model/)
-    make whole BENCH=impulse CORNER=tt                    # the main job
+    bash .ci/run                                                  # everything CI does
+    make test                                                     # the tests (pytest: model/)
+    make seq layout                                               # what the benches need built
+    signoff sim signoff/veepath.toml impulse --corner tt          # the main job
 
-The last command is the impulse bench of the whole circuit at tt, two 207-clock transients side by
-side (benches/whole.sh); it is not in CI yet (see "CI time").
+The last command is the impulse bench of the whole circuit at tt: one 207-clock transient on the
+extracted paths, read by model/measure.py states (about 20 minutes).
 
 ## Results
 
-Figures are from the schematic (transistor netlists with junction areas; estimated wire loads on
-every block but the drawn path) unless the row says "extracted" (the drawn path in
-`signoff run signoff/vp_path.toml`) or "model" (the model bench's block runs). Each names the run
-that made it.
-
-Runs: "CI" is `signoff run signoff/veepath.toml` (its figures are in build/signoff/veepath/report.json
-after `bash .ci/run`); "block" is `signoff sim signoff/veepath.toml BENCH` at each corner; "record"
-is the whole circuit on transistors in benches/record.sp, one transient a point, 64 clocks after
-READY, under the configuration's options (see "Recorded runs"), read by model/measure.py with the
-fit's common-mode term; "by hand" is a bench of benches/whole.toml run once with `signoff sim
-benches/whole.toml BENCH --corner tt --schematic --samples 0`. The records were made before the V6, V9 and V3 changes of the netlists,
-which act only in HOLD and on PD's edges. The per-path fit does not settle near fs/4 on these
-records (doc/notes/impulse-fit-near-fs4.md); the joint fit and the samples agree with each other. A record is shorter than the bench that a row names (207 clocks for the
-impulse, 201 for the tone), so its figures stand beside the rows in signoff/pending and do not
-meet them.
+Figures come from the whole circuit with both drawn paths extracted (signoff/veepath.toml lists
+vp_path with its layout) and every other block on its schematic (transistor netlists with junction
+areas and estimated wire loads), unless a row says "schematic" or "model". The sequencer is
+co-simulated from its synthesised netlist in every whole-circuit bench but powerdown ("Simulation
+time"). Each row names its run: "CI" is `signoff run
+signoff/veepath.toml` (figures in build/signoff/veepath/report.json after `bash .ci/run`); "block"
+is `signoff sim signoff/veepath.toml BENCH` at each corner; "by hand" a bench of benches/whole.toml.
 
 | row or figure | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| centre frequency, impulse | 49 750 - 50 250 Hz | 50 000.25 | 49 999.99 | 50 046.05 | record (59-clock fit) |
-| pole radius, joint fit of both paths | 0.99 - 1 (stretch 0.998) | 0.99977 | 0.99987 | 0.99578 | record (59-clock fit) |
-| pole radius, per-path fit A, B (not settled) | 0.99 - 1 | 0.99866, 0.99900 | 1.00009, 0.99954 | 0.98661, 1.00163 | record (59-clock fit) |
-| path gain g_A, g_B (R1) | 1.00 +- 0.02 | 0.9993, 0.9995 | 0.9996, 1.0004 | 0.9889, 0.9944 | record |
-| peak gain at fs/4, joint radius and worse gain | >= 30 dB | 66.6 | 71.7 | 41.4 | record |
-| active supply current | <= 20 uA (stretch 10) | 14.18 | 6.95 | 32.26 | record |
-| READY after PD falls, clean start | <= 40 us | 27.5 | 27.5 | 27.5 | record (one release phase) |
-| READY after PD falls, worst of four release phases after a burst | <= 40 us | 29.98 | 29.99 | 29.98 | wakeup bench by hand (benches/whole.toml) |
-| OTA outputs at READY against reset, worst of four phases | <= 5 mV | 0.0004 | 0.0006 | 0.0016 | wakeup bench by hand |
-| drawn path: gain g_p, one 0.2 V step (own row) | 0.98 - 1.02 | 0.9920 | 0.9929 | 0.9886 | extracted, signoff/vp_path.toml |
-| drawn path: loss mu_p a step over four clocks (own row; stretch 0.004) | <= 0.0199 | 0.00054 | 0.00029 | 0.00428 | extracted, signoff/vp_path.toml |
+| centre frequency, impulse | 49 750 - 50 250 Hz | 50 000 | 50 000 | 50 000 | CI (impulse; no coupling resolved, see pending impulse-fc) |
+| pole radius, worse path | 0.99 - 1 (stretch 0.998) | 1.000308 | 1.000231 | 0.997413 | CI (impulse) |
+| radius of path A, path B | 0.99 - 1 | 1.000308, 1.000001 | 1.000231, 0.999948 | 0.997936, 0.997413 | CI (impulse) |
+| path gain g_A, g_B | - | 0.9943, 0.9931 | 0.9941, 0.9940 | 1.0110, 1.0087 | CI (impulse) |
+| peak gain at fs/4, path A, path B | >= 30 dB | -, - | -, 79.6 | 47.8, 45.8 | CI (impulse; none where the state grows) |
+| active supply current (VDDA; the co-simulated sequencer's clock is stopped after READY) | <= 20 uA (stretch 10) | 14.00 | 6.82 | 31.61 | CI (impulse) |
+| radius of path A, path B over 64 clocks, 20 seeds | 0.99 - 1 | A 1.00026 - 1.00054, B 0.99969 - 1.00017 (first 10 seeds) | | | mismatch bench, a stopped `signoff run` |
+| centre frequency over 64 clocks, 20 seeds | 49 750 - 50 250 Hz | 50 000 (first 10 seeds) | | | the same |
+| 50 kHz tone, gain over the tone's clocks 120 to 199 | >= 30 dB | 37.48 | | | tone bench (block) |
+| fs/4 line of the P/N offsets, VIN at VREF (clocks 0 to 15) | <= 2 mV (architecture) | 1.19 mV | | | tone bench (block) |
+| 45 kHz tone: gain, and the 55 kHz image against it (own row) | -, <= -30 dBc | 10.80 dB, -9.69 dBc | | | tone45 bench (block); the 50 kHz response of the tone's onset, 33 mV and growing, leaks into the 55 kHz bin |
+| READY after release, worst of four release phases after a burst | <= 40 us | 29.98 | 29.99 | 29.98 | wakeup bench (block) |
+| OTA outputs at READY against reset, worst of four phases | <= 5 mV | 0.0005 | 0.0120 | 0.0013 | wakeup bench (block) |
+| VOUT residue of the burst over 8 clocks after READY, worst phase (own figure) | - | 1.15 mV | 0.92 mV | 0.49 mV | wakeup bench (block) |
+| drawn path: gain g_p, one 0.2 V step (own row) | 0.98 - 1.02 | 0.9920 | | | extracted, path_step at tt with the gate-delay clock generator (block) |
+| drawn path: loss mu_p a step over four clocks (own row; stretch 0.004) | <= 0.0199 | 0.00056 | | | the same |
 | drawn path: area | - | 22 334 um2 (210.1 x 106.3 um) | | | layout |
-| 50 kHz tone, gain after 200 clocks | >= 30 dB | 37.97 | - | - | tone bench by hand (tone run at a 50 ns largest step, idle run at 45 ns) |
-| image at 55 kHz for 45 kHz in, worst of 20 seeds | <= -40 dBc | -62.35 | - | - | image bench by hand (model with each seed's measured g and delta) |
+| image at 55 kHz for 45 kHz in, worst of 20 seeds | <= -40 dBc | -62.35 | - | - | image bench by hand (schematic paths, RC clock generator) |
 | noise 49 to 51 kHz, input-referred (estimate) | <= 50 uV rms | 57.9 | 50.0 | 65.5 | model bench by hand, block part (.noise and kT/C) |
-| model's own peak gain at fs/4 | - | 68.8 | 77.0 | 45.0 | model bench by hand (model) |
-| path gain g, loss mu a step, the model's parameters (0.2 V, both signs) | - | 0.99931, 3.5e-4 / 3.6e-4 | 0.99960, 1.1e-4 / 1.0e-4 | 0.99667, 5.5e-3 / 5.5e-3 | model bench by hand: 8-step path runs on the schematic |
-| power-down current at 105 C | <= 200 nA | 25.9 | 6.9 | 129.0 | CI (powerdown) |
-| sequencer leakage at 105 C (stretch, reported; five flops) | - | 40.0 | 5.0 | 244.3 | CI (powerdown) |
-| VREF pin in HOLD, last 7 us (own row, V6) | <= 0.5 mV | 0.003 | 0.002 | 0.007 | CI (hold) |
-| hold caps Ch from their outputs as HOLD ends (own row, V3) | <= 5 mV | 0.0 | 0.0 | 0.0 | CI (hold) |
+| power-down current at 105 C, sequencer leakage | <= 200 nA, - | | | 128.9, 244.7 | powerdown bench, transistor sequencer (block, ff_hot) |
+| VREF pin in HOLD, hold caps at HOLD's end (own rows) | <= 0.5 mV, <= 5 mV | 0.045, 0.0 | | | hold bench (block, tt) |
 | OTA phase margin in reset, worst setting | >= 55 deg | 61.7 | 65.2 | 56.1 | CI (stability) |
 | bias start-up | <= 10 us | 4.00 | 6.56 | 1.82 | CI (startup) |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI (seq) |
 | flow: route violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 3998.4, 0.135 | | | CI (flow) |
-| OTA A0, worst over 0.1-0.5 V out (budget) | >= 70 dB | 65.9 | 75.8 | 48.0 | block (ota) |
-| OTA GBW, slew with its load, Ci through its hold switch (budget at ss_cold) | >= 1.5 MHz, 0.5 V/us | 16.7, 1.48 | 11.7, 0.67 | 21.5, 3.16 | block (ota) |
-| OTA phase margin, integrating loop with the hold switch (V7) | - | 82.8 | 90.2 | 67.6 | block (stability) |
-| OTA supply current (budget 2.8 uA at tt) | - | 3.24 | 1.55 | 7.36 | block (ota) |
-| bias current | - | 0.359 | 0.173 | 0.815 | block (startup) |
-| clock generator: non-overlap gaps | 50 - 150 ns | 85.4 - 110.6 | 152.3 - 178.3 | 41.8 - 74.0 | block (clkgen) |
-| clock generator: sampling skew A/B, order errors | <= 10 ns, 0 | 1.0, 0 | 1.26, 0 | 0.75, 0 | block (clkgen) |
-| clock generator: current clocked, in power-down | <= 0.5 uA, <= 40 nA | 0.48, 1.3 nA | 0.37, 0.4 nA | 0.73, 58.8 nA | block (clkgen) |
+| OTA A0, worst over 0.1-0.5 V out (budget) | >= 70 dB | 65.9 | 75.8 | 48.0 | block (ota, schematic OTA) |
+| OTA GBW, slew with its load (budget at ss_cold) | >= 1.5 MHz, 0.5 V/us | 16.7, 1.48 | 11.7, 0.67 | 21.5, 3.16 | block (ota, schematic OTA) |
+| clock generator: non-overlap gaps | 5 - 40 ns | 7.57 - 14.78 | 8.33 - 15.40 | 6.81 - 15.24 | block (clkgen, the configuration's options) |
+| clock generator: latest phase edge after its CLK edge | <= 40 ns | 30.1 | 34.7 | 27.7 | block (clkgen) |
+| clock generator: sampling skew A/B, order errors | <= 10 ns, 0 | 1.54, 0 | 2.23, 0 | 1.32, 0 | block (clkgen; the same under ngspice's defaults) |
+| clock generator: current clocked, in power-down | <= 0.5 uA, <= 40 nA | 0.25, 3.5 nA | 0.20, 1.1 nA | 0.41, 57.9 nA | block (clkgen) |
+| clock generator: MOS | <= 180 | 180 | | | netlist/vp_clkgen.spice |
 | PD receiver: hysteresis, PDI 10-90 % rise with its 1 pF | - | 311 mV, 6.3 ns | 361 mV, 7.1 ns | 291 mV, 5.9 ns | block (pdrx) |
 
-Not yet measured on the whole circuit: the tone bench's 200-clock runs (function_typical), the
-wake-up at ss_cold, the 20-seed mismatch runs, the image and
-noise rows (model), the drawn path. Every record raised READY 37.5 us after the supply ramp,
-27.5 us after PD falls, at every corner under the configuration's options, and so did a 137.5-us
-scratch run at tt under the relaxed set (the logic counts the same).
+Path A's state grows at tt and ss_cold; the cause is not found (doc/notes/path-a-grows-gate-delay-clkgen.md).
 
-## CI time
+## Simulation time
 
-One whole-circuit transient costs, under the configuration's options (gear, reltol 1e-4, trtol 1,
-vntol 1e-5, chgtol 1e-15), about 1 300 time points a clock: the 64-clock records at tt took about
-58 minutes each with eight runs side by side on this 8-core machine (362.5 us, about 9.6 s a us).
-A 200-clock impulse or tone run is therefore about 3 h, and the impulse at three corners and 20
-seeds is far beyond CI's 120 minutes. Every looser set of options tried, also one switched in only after READY, stopped
-with "timestep too small" within 200 clocks: the kit's MOS model has no Newton limiting in ngspice,
-so a step across a logic edge can throw a logic node to volts, and ngspice retries from there until
-the solution is NaN (doc/notes/newton-overshoot-stack-nodes.md, doc/notes/long-run-options.md). A
-PSP evaluation costs about 9 us and a time point about 4.6 iterations over some 600 MOS. Timed (schematic, one ngspice thread a run):
+A whole-circuit transient is the costly run: every one of the macro's PSP devices is evaluated at
+every Newton iteration. Three things make it affordable.
 
-| run | circuit time | wall time a run | s per us |
-|---|---|---|---|
-| record at tt, configuration's options, eight runs side by side | 362.5 us | about 58 min | 9.6 |
-| powerdown bench in CI, three corners side by side | 280 us | about 12 min | 2.6 |
-| wakeup bench at tt, four runs side by side with up to five more whole-circuit runs and CI | 280 us | 50 to 52 min | 10.8 |
-| wakeup bench at ff_hot, four runs side by side with two more whole-circuit runs | 280 us | 38 min | 8.2 |
-| tone bench at tt, the tone run, with one to eight more whole-circuit runs (and once CI) beside it | 1042.5 us | 181 min | 10.4 |
-| tone bench at tt, the idle run (45 ns largest step), up to ten runs beside it | 1042.5 us | 165 min | 9.5 |
-| wakeup bench at ss_cold, four runs side by side with up to six more | 280 us | 63 to 64 min | 13.6 |
-| image bench at tt, one two-path deck a seed (no sequencer), eight seeds side by side | 77.4 us | about 6 min | about 4.3 |
-| path_step on the extracted path, three corners side by side | 92.4 us | about 8 min | about 5 |
+- The clock generator (180 MOS, 300 before) makes its non-overlap from gate delays, so every phase
+  edge lies within 35 ns of the CLK edge that starts it, where ngspice's step is still short; its
+  logic nodes hold at least 12.8 fF of gates and wire, and each stack node a 10 fF cap_cmim, since
+  the kit's MOS model has no Newton limiting and a 1 fF node can be thrown to volts in one step
+  (doc/notes/clkgen-gate-delays.md).
+- The sequencer (194 MOS) is co-simulated: d_cosim runs its synthesised netlist in Icarus
+  (benches/vp_seq_cosim.spice, `make seq-cosim`), and its outputs reach the clock generator
+  through the kit cell's drive resistance and the nets' loads. READY comes within 0.7 ns of the
+  transistor sequencer's at three corners. The powerdown bench keeps its transistors, for its
+  leakage.
+- Each deck runs the configuration's options (reltol 1e-4, trtol 1, vntol 1e-5, chgtol 1e-15)
+  through the supply ramp, every PD edge and every wake-up, and ngspice's defaults (reltol 1e-3,
+  trtol 7, vntol 1e-6, chgtol 1e-14) in between, with a 50 ns largest step. The switch is `stop
+  when time = T`, the transient run from its .tran card, `option` and `resume`; `set xtrtol=7`
+  keeps trtol at 7 with the XSPICE devices present (doc/notes/cosim-xtrtol.md), and each deck
+  echoes the options it set. A 250 ns largest step lost divider toggles
+  (doc/notes/divider-large-step.md).
 
-CI runs what fits:
+Cost of each whole-circuit bench, from each run's log: ngspice's "Total analysis time", which
+here is the run's wall time (it agrees with the run's own clock), so it grows with the load named
+in each row; this build's `rusage cputime` prints nothing. Time points and iterations from
+`rusage`.
 
-| in CI | runs | wall time |
-|---|---|---|
-| make seq (Yosys), make test (pytest) | 1 | about 3 min |
-| stability, startup, hold benches, three corners | 9 | a few minutes |
-| seq bench (Verilator, Icarus) | 1 | under 1 min |
-| flow (ORFS, ihp-sg13g2, NUM_CORES = 2) | 1 | about 1.5 min |
-| powerdown, three corners at 105 C | 3 | about 12 min |
-| faults: the logic's planted fault against the seq bench; the T-switch middles on CI against the hold bench (signoff reruns the clean benches first) | 1 + 10 | about 4 min |
-| make layout (KLayout), signoff/vp_path.toml: DRC, LVS, extraction, path_step at three corners | 3 | about 9 min |
-| whole CI (bash .ci/run on a clean clone, empty HOME, 8 cores, nothing else running) | | 1 190 s (an earlier run 1 382 s) |
+| bench | circuit time | runs | time points a clock, after / before the switch | iterations a clock after the switch | wall time a run | s a us |
+|---|---|---|---|---|---|---|
+| impulse, tt / ss_cold / ff_hot (six runs side by side) | 1 072.5 us | 3 | 222 / about 600 | 986 | 1 116 / 1 140 / 1 094 s | 1.04 - 1.06 |
+| the same, in a `signoff run` with about 14 runs on 8 cores | 1 072.5 us | 3 | 222 | 986 | 1 437 / 1 439 / 1 408 s | 1.3 |
+| mismatch, tt, a seed (about 14 runs on 8 cores) | 357.5 us | 20 | 220 / about 600 | | 544 s | 1.5 |
+| wakeup, a release phase, tt / ss_cold / ff_hot (15 runs on 8 cores) | 280 us | 12 | 217 between 40 and 175 us; about 600 before, about 820 after | | 1 120 - 1 185 s | about 4 |
+| tone and tone45, tt (3 to 15 runs on 8 cores) | 1 122.5 us | 2 | 222 / about 600 | 1 003 | 1 679 / 1 685 s | 1.5 |
 
-The impulse, tone, wakeup and path benches are in benches/whole.toml and run by hand
-(`make whole BENCH=impulse CORNER=tt`); their rows stand in signoff/pending with the recorded
-figures. doc/notes/whole-simulation-time.md has the profile.
+The tolerance study (`make tolerance-study`, model/tolerance.py) runs the mismatch deck (64
+clocks, no mismatch drawn) and the wakeup bench at tt and ss_cold under the configuration's
+options throughout and under the decks' schedule, and compares them: each path's 1 - r^2 within
+3 %, fc within 1 Hz, READY within 10 ns, settle_mv within 0.5 mV; it fails where the two arms took
+the same time points. Run so far:
 
-## Recorded runs
+| corner, deck | figure | configuration's options | schedule | met |
+|---|---|---|---|---|
+| tt, mismatch deck | radius_a, radius_b, fc_hz | not read: the run passed the bench's 30-minute limit (now 90) | 1.000357, 1.000030, 50 000 | open |
+| tt, mismatch deck | time points | - | 18 764 | - |
 
-The whole circuit on transistors (schematic), benches/record.sp, 64 clocks after READY, by
-`signoff sim benches/whole.toml record --corner CORNER --samples 0 --at pulse=0,0.2 --at loose=0`
-(the configuration's options), each pair read with
+The ss_cold pair and the wakeup pairs have not run (signoff/pending, tolerance-study). So the
+defaults are not yet shown to read the same radii as the tight options; path A's growth is seen
+under the schedule only.
 
-    python3 model/measure.py impulse --period 5e-6 --first-edge 37.505e-6 --lead 0.2e-6 \
-        --first 5 --count 59 --pulse 0.2 --pulsed .../pulse_0.2/vout.txt --unpulsed .../pulse_0.0/vout.txt
-
-`make tolerance-study` runs the same at tt and ss_cold with loose = 0 and 1 and reads all four; with
-loose = 1 (reltol and vntol at their defaults) the records stopped with "timestep too small", so
-that half of the study, and the make target, fail (doc/notes/long-run-options.md).
+CI (`bash .ci/run`) runs every whole-circuit bench above in one `signoff run`, after `make seq
+layout` and `make test`, then signoff/vp_path.toml. Estimated from the runs above, its
+whole-circuit runs take about 480 minutes of CPU, some 60 to 70 minutes on 8 cores.
 
 ## Layout of the repository
 
 - netlist/: one block a file (vp_ota, vp_bias, vp_sw, vp_caps, vp_clkgen, vp_pdrx, vp_path, veepath)
 - rtl/vp_seq.sv and rtl/json2spice.py: the sequencer and the writer of its SPICE netlist
 - benches/: ngspice decks; benches/whole.sh runs one whole-circuit deck several times side by side
-  for a command bench; benches/whole.toml holds the whole-circuit benches that CI does not run
-- model/measure.py: the measurements that the whole-circuit benches call; model/veepath_model.py,
+  for a command bench (wakeup); benches/vp_seq_cosim.spice and .sv: the co-simulated sequencer;
+  benches/whole.toml holds the whole-circuit benches that CI does not run (path, model, image)
+- model/measure.py: the measurements that the whole-circuit benches call; model/tolerance.py: the
+  tolerance study's comparison; model/veepath_model.py,
   model/model_bench.py and model/image.py: the behavioural model and its benches' steps; tests/:
   their tests and the sequencer's benches
 - layout/vp_path.py: the drawn path (`make layout`); signoff/vp_path.toml judges it
 - flow/: the sequencer's stock OpenROAD flow (ihp-sg13g2)
 - signoff/: the configuration, the locked limits and the pending list
-- doc/datasheet.md, with its plots (doc/plots.py); doc/design_review.rst: the review findings (R1 to R13, case 1, V1 to V9) with their runs;
-  doc/notes/: design failures met
+- doc/datasheet.md, with its plots (doc/plots.py); doc/design_review.rst: the review findings (R1 to R13,
+  case 1, V1 to V19) with their runs; doc/notes/: design failures met
