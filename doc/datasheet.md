@@ -16,9 +16,10 @@ centre frequency ("Switched-capacitor resonators under op-amp imperfections", se
 A power-down pin stops every current path. On release, a sequencer keeps the paths in reset for a
 fixed number of clocks while the bias and the OTAs settle, then raises READY.
 
-This issue of the datasheet holds schematic figures, the drawn path's extracted figures and the
-model's first figures. The whole circuit has not yet been simulated with the extracted paths;
-signoff/pending lists what is open.
+This issue of the datasheet holds the whole circuit's figures with both drawn paths extracted and
+the gate-delay clock generator, and the model's first figures. In this state path A's state grows
+slowly at tt and ss_cold (a pole radius just over 1), which the specification does not allow;
+signoff/pending lists it with every other open item.
 
 ## Pins
 
@@ -63,48 +64,46 @@ capacitors) and ff_hot (ff, 1.32 V, 105 C, fast resistors and capacitors).
 
 ## Results
 
-Schematic figures are from the transistor netlists with junction areas and estimated wire loads.
-"CI" is `signoff run signoff/veepath.toml`; "record" and "by hand" are whole-circuit runs named in
-the README ("Results", "Recorded runs"); a record is 64 clocks long, shorter than the bench that
-its row names, so it does not meet the row.
+"CI" is `signoff run signoff/veepath.toml`: the whole circuit on transistors, both paths the
+drawn path's extraction, the sequencer co-simulated from its synthesised netlist (its transistors
+in the power-down figures); "block" is one bench of it run alone (`signoff sim`); "by hand" a bench
+of benches/whole.toml. The other blocks are schematics with junction areas and estimated wire
+loads.
 
 | figure | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
-| centre frequency | 49 750 to 50 250 Hz | 50 000.25 | 49 999.99 | 50 046.05 | schematic, record |
-| pole radius (joint fit) | 0.99 to 1 | 0.99977 | 0.99987 | 0.99578 | schematic, record |
-| peak gain at fs/4 | at least 30 dB | 66.6 | 71.7 | 41.4 | schematic, record |
-| active supply current | at most 20 uA (stretch 10) | 14.18 | 6.95 | 32.26 | schematic, record |
-| wake-up time, worst of four release phases | at most 40 us | 29.98 | 29.99 | 29.98 | schematic, by hand |
-| OTA outputs against reset at READY | at most 5 mV | 0.0004 | 0.0006 | 0.0016 | schematic, by hand |
-| power-down current at 105 C, sequencer apart | at most 200 nA | 25.9 | 6.9 | 129.0 | schematic, CI |
-| sequencer leakage at 105 C | reported | 40.0 | 5.0 | 244.3 | schematic, CI |
-| OTA phase margin in reset | at least 55 deg | 61.7 | 65.2 | 56.1 | schematic, CI |
+| centre frequency | 49 750 to 50 250 Hz | 50 000 | 50 000 | 50 000 | extracted paths, CI (impulse) |
+| pole radius, path A / path B | 0.99 to 1 | 1.000308 / 1.000001 | 1.000231 / 0.999948 | 0.997936 / 0.997413 | extracted paths, CI (impulse) |
+| peak gain at fs/4, worse path | at least 30 dB | none (a state grows) | none (path A grows) | 45.8 | extracted paths, CI (impulse) |
+| active supply current (VDDA) | at most 20 uA (stretch 10) | 14.00 | 6.82 | 31.61 | extracted paths, CI (impulse) |
+| 50 kHz tone, gain after 200 clocks | at least 30 dB | 37.48 | | | extracted paths, block (tone) |
+| wake-up time, worst of four release phases | at most 40 us | 29.98 | 29.99 | 29.98 | extracted paths, block (wakeup) |
+| OTA outputs against reset at READY | at most 5 mV | 0.0005 | 0.0120 | 0.0013 | extracted paths, block (wakeup) |
+| power-down current at 105 C, sequencer apart | at most 200 nA | | | 128.9 | block (powerdown) |
+| sequencer leakage at 105 C | reported | | | 244.7 | block (powerdown) |
+| OTA phase margin in reset | at least 55 deg | 61.7 | 65.2 | 56.1 | schematic OTA, CI |
 | bias start-up | at most 10 us | 4.00 | 6.56 | 1.82 | schematic, CI |
-| 50 kHz tone, gain after 200 clocks | at least 30 dB | 37.97 | | | schematic, by hand |
-| image at 55 kHz for 45 kHz in, worst of 20 seeds | at most -40 dBc | -62.35 | | | model with each seed's schematic mismatch, by hand |
+| image at 55 kHz for 45 kHz in, worst of 20 seeds | at most -40 dBc | -62.35 | | | model with each seed's schematic mismatch (RC clock generator), by hand |
 | noise 49 to 51 kHz, input-referred | at most 50 uV rms | 57.9 | 50.0 | 65.5 | model (estimate from .noise and kT/C), by hand |
-| path gain, drawn path | 0.98 to 1.02 | 0.9920 | 0.9929 | 0.9886 | extracted, CI |
-| path loss a step, drawn path | at most 0.0199 | 0.00054 | 0.00029 | 0.00428 | extracted, CI |
 
-Margins: the ff_hot pole radius (0.99578) is 0.0058 inside its lower limit and its peak gain
-(41.4 dB) 11 dB above; the OTA's reset phase margin at ff_hot (56.1 deg) is 1.1 deg above its
-limit, which is the smallest margin met. The active current at tt misses the 10 uA stretch goal.
-
-The noise estimate misses its row at every corner (by 0.04 uV at ss_cold): the OTA's wideband
-noise folds into the band (doc/notes/noise-estimate-over-limit.md).
+The OTA's reset phase margin at ff_hot (56.1 deg) is the smallest margin met. The active current
+at tt misses the 10 uA stretch goal. The noise estimate misses its row at every corner
+(doc/notes/noise-estimate-over-limit.md).
 
 ## Curves
 
 ![impulse response at tt](impulse_tt.png)
 
-The impulse response at tt: VOUT of a run with a 0.2 V pulse on VIN less that of a run without,
-sampled 0.2 us before each rising edge, with the envelope of the joint fit (schematic, 64-clock
-record of benches/record.sp, made before the V3, V6 and V9 changes of the netlists).
+The impulse response at tt of the first circuit (RC clock generator, schematic paths): VOUT of a
+run with a 0.2 V pulse on VIN less that of a run without, sampled 0.2 us before each rising edge,
+with the envelope of the joint fit (64-clock record of benches/record.sp). It is not redrawn for
+the present circuit yet.
 
 ![50 kHz tone at tt](tone_tt.png)
 
-A 1 mV tone at 50 kHz, VOUT less the idle run's, over the 200 clocks of the tone bench (schematic,
-tone bench at tt by hand): 37.97 dB over clocks 120 to 199.
+A 1 mV tone at 50 kHz of the first circuit, VOUT less the idle run's, over the 200 clocks of the
+tone bench (schematic, RC clock generator, by hand): 37.97 dB over clocks 120 to 199. The present
+circuit reads 37.48 dB (extracted paths, block run).
 
 Both plots are written by doc/plots.py from the runs' VOUT records
 (`python3 doc/plots.py impulse PULSED UNPULSED OUT`, `python3 doc/plots.py tone TONE IDLE OUT`).
@@ -112,15 +111,15 @@ The drawn path is in vp_path_layout.png, written by layout/vp_path.py with `-rd 
 
 ## Power
 
-The macro draws 14.2 uA at tt while clocked and awake (record), of which the four OTAs take
-about 13 uA (3.24 uA each, ota bench). In power-down with the clock stopped it draws 25.9 nA at
-tt and 129.0 nA at ff_hot (105 C) from VDDA; the sequencer's own leakage from VDDD is reported
-apart (40.0 nA at tt and 244.3 nA at ff_hot, both at 105 C).
+The macro draws 14.0 uA at tt from VDDA while clocked and awake (impulse bench, clocks 10 to 206),
+of which the four OTAs take about 13 uA (3.24 uA each, ota bench) and the clock generator 0.25 uA
+(clkgen bench). In power-down with the clock stopped it draws 128.9 nA at ff_hot (105 C) from
+VDDA; the sequencer's own leakage from VDDD is reported apart (244.7 nA at ff_hot, 105 C).
 
 ## Area
 
 One path is drawn (layout/vp_path.py): 210.1 x 106.3 um, 22 334 um2, with its 64 capacitor units
 in a 10 x 10 array with a ring of dummies. Two paths take about 0.045 mm2; with the clock
 generator, bias, PD receiver, sequencer and the VREF filter (about 4 000 um2 of MIM) we estimate
-the macro at about 0.06 mm2. Its extraction (signoff/vp_path.toml) reads a path gain of 0.9920 and
-a loss of 0.00054 a step at tt (0.9886 and 0.00428 at ff_hot).
+the macro at about 0.06 mm2. Its extraction (signoff/vp_path.toml, path_step) reads a path gain of 0.9920 and
+a loss of 0.00056 a step at tt with the gate-delay clock generator.
