@@ -74,8 +74,8 @@ is `signoff sim signoff/veepath.toml BENCH` at each corner; "by hand" a bench of
 | path gain g_A, g_B | - | 0.9943, 0.9931 | 0.9941, 0.9940 | 1.0110, 1.0087 | CI (impulse) |
 | peak gain at fs/4, path A, path B | >= 30 dB | -, - | -, 79.6 | 47.8, 45.8 | CI (impulse; none where the state grows) |
 | active supply current (VDDA; the co-simulated sequencer's clock is stopped after READY) | <= 20 uA (stretch 10) | 14.00 | 6.82 | 31.61 | CI (impulse) |
-| radius of path A, path B over 64 clocks, 20 seeds | 0.99 - 1 | A 1.00026 - 1.00054, B 0.99969 - 1.00017 (first 10 seeds) | | | mismatch bench, a stopped `signoff run` |
-| centre frequency over 64 clocks, 20 seeds | 49 750 - 50 250 Hz | 50 000 (first 10 seeds) | | | the same |
+| radius of path A, path B over 64 clocks, 20 seeds | 0.99 - 1 | A 1.00014 - 1.00054, B 0.99969 - 1.00017 | | | CI (mismatch) |
+| centre frequency over 64 clocks, 20 seeds | 49 750 - 50 250 Hz | 50 000 (every seed) | | | CI (mismatch) |
 | 50 kHz tone, gain over the tone's clocks 120 to 199 | >= 30 dB | 37.48 | | | tone bench (block) |
 | fs/4 line of the P/N offsets, VIN at VREF (clocks 0 to 15) | <= 2 mV (architecture) | 1.19 mV | | | tone bench (block) |
 | 45 kHz tone: gain, and the 55 kHz image against it (own row) | -, <= -30 dBc | 10.80 dB, -9.69 dBc | | | tone45 bench (block); the 50 kHz response of the tone's onset, 33 mV and growing, leaks into the 55 kHz bin |

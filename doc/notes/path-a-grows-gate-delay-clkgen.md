@@ -12,8 +12,8 @@ differential state OUT_P - OUT_N at the end of its active clocks. Path A's grows
 | ff_hot | 0.997936 | 0.997413 | -3.6e-3 | the same |
 
 Over 200 clocks at tt path A's D goes from -0.398 V to -0.423 V, with no sign change. The
-mismatch bench (64 clocks, tt) reads radius_a 1.00026 to 1.00054 on every seed read (10 of 20:
-the run was stopped there), radius_b 0.99969 to 1.00017. The first circuit's 64-clock records
+mismatch bench (64 clocks, tt, CI) reads radius_a 1.00014 to 1.00054 on all 20 seeds, radius_b
+0.99969 to 1.00017. The first circuit's 64-clock records
 (RC clock generator, schematic paths, the configuration's options throughout) read both paths
 decaying at tt, 0.99976 and 0.99977 a clock.
 
