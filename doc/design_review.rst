@@ -149,8 +149,11 @@ block runs. "Not run yet" means exactly that.
      - hold bench (in CI, own row vref_in_hold <= 0.5 mV): VREF over the last 7 us of HOLD within
        0.002, 0.004, 0.006 mV of its source at ss_cold, tt, ff_hot; 2.47 and 5.94 mV at ss_cold
        and tt before the change. clkgen bench checks TM against RST over the whole run. Planted
-       fault sw_middle_on_ci (the middles' gates back on CI) reads 5.92 mV at tt and is caught by
-       signoff's faults check (vref_in_hold, three corners)
+       fault sw_middle_on_ci (the middles' gates back on CI) read 5.92 mV at tt on the schematic
+       path; with the paths extracted it patches the layout script too (the schematic alone no
+       longer reaches the simulation), and the hold bench then reads 7.55 mV at tt (co-simulated
+       sequencer, gate-delay clock generator, a copy of the project run by `signoff sim`); the
+       hold bench on the clean project reads 0.045 mV at tt
    * - V7
      - the Ci hold switch sits in the integrator loop but no bench holds it
      - serious
