@@ -156,8 +156,11 @@ defaults are not yet shown to read the same radii as the tight options; path A's
 under the schedule only.
 
 CI (`bash .ci/run`) runs every whole-circuit bench above in one `signoff run`, after `make seq
-layout` and `make test`, then signoff/vp_path.toml. Estimated from the runs above, its
-whole-circuit runs take about 480 minutes of CPU, some 60 to 70 minutes on 8 cores.
+layout` and `make test`, then signoff/vp_path.toml. On a clean clone with an empty HOME and 8
+cores, the whole of it took 3 904 s (65 minutes), of which signoff/veepath.toml about 58 minutes
+and signoff/vp_path.toml about 6; that run failed only its faults check (doc/notes/fault-on-drawn-path.md),
+since mended. On a machine of 2 cores the same runs would take about four times as long, past CI's
+120 minutes.
 
 ## Layout of the repository
 
