@@ -95,9 +95,9 @@ is `signoff sim signoff/veepath.toml BENCH` at each corner; "by hand" a bench of
 | flow: route violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 3998.4, 0.135 | | | CI (flow) |
 | OTA A0, worst over 0.1-0.5 V out (budget) | >= 70 dB | 65.9 | 75.8 | 48.0 | block (ota, schematic OTA) |
 | OTA GBW, slew with its load (budget at ss_cold) | >= 1.5 MHz, 0.5 V/us | 16.7, 1.48 | 11.7, 0.67 | 21.5, 3.16 | block (ota, schematic OTA) |
-| clock generator: non-overlap gaps | 5 - 40 ns | 7.57 - 14.78 | 8.33 - 15.40 | 6.81 - 15.24 | block (clkgen, the configuration's options) |
-| clock generator: latest phase edge after its CLK edge | <= 40 ns | 30.1 | 34.7 | 27.7 | block (clkgen) |
-| clock generator: sampling skew A/B, order errors | <= 10 ns, 0 | 1.54, 0 | 2.23, 0 | 1.32, 0 | block (clkgen; the same under ngspice's defaults) |
+| clock generator: non-overlap gaps (own rows) | 5 - 40 ns | 7.57 - 14.78 | 8.33 - 15.40 | 6.81 - 15.24 | block (clkgen, the configuration's options); rows in CI from now |
+| clock generator: latest phase edge after its CLK edge (own row) | <= 40 ns | 30.1 | 34.7 | 27.7 | block (clkgen) |
+| clock generator: sampling skew A/B, order errors (own row) | <= 10 ns, 0 | 1.54, 0 | 2.23, 0 | 1.32, 0 | block (clkgen; the same under ngspice's defaults) |
 | clock generator: current clocked, in power-down | <= 0.5 uA, <= 40 nA | 0.25, 3.5 nA | 0.20, 1.1 nA | 0.41, 57.9 nA | block (clkgen) |
 | clock generator: MOS | <= 180 | 180 | | | netlist/vp_clkgen.spice |
 | PD receiver: hysteresis, PDI 10-90 % rise with its 1 pF | - | 311 mV, 6.3 ns | 361 mV, 7.1 ns | 291 mV, 5.9 ns | block (pdrx) |
