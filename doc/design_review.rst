@@ -192,7 +192,8 @@ block runs. "Not run yet" means exactly that.
        whole-circuit bench but powerdown; ngspice's defaults between the supply ramp, the PD
        edges and the wake-ups, with a 50 ns largest step
      - clkgen bench (schematic), both option sets, three corners: gaps 6.7 to 15.4 ns, every edge
-       within 34.7 ns of its CLK edge, order_errors = 0 (doc/notes/clkgen-gate-delays.md). Impulse
+       within 34.7 ns of its CLK edge, order_errors = 0 (doc/notes/clkgen-gate-delays.md); own
+       rows clkgen_gaps, clkgen_gaps_max, clkgen_edge_window and clkgen_order hold them. Impulse
        bench, 207 clocks: about 220 time points a clock after 40 us, 1 094 to 1 140 s of ngspice
        time a run with six side by side (doc/notes/divider-large-step.md); CPU and iterations in
        the README's cost table. The co-simulated READY is within 0.7 ns of the transistor
