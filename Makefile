@@ -112,7 +112,7 @@ build/layout/vp_path.gds: layout/vp_path.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-# ---- whole-circuit benches that CI does not run (README, "CI time") ----
+# ---- whole-circuit benches that CI does not run (README, "Simulation time") ----
 BENCH ?= image
 # the image bench's rows are over mismatch seeds: SAMPLES=20
 SAMPLES ?= 0
