@@ -3,4 +3,6 @@
 One note a failure, with its cause and fix (or, where there is none yet, what was looked at). The
 figures come from the schematic (transistor netlists), from the bench each note names, run by
 `signoff sim`, except in the layout notes (layout-*.md), whose path figures come from the extracted
-drawn path in `signoff run signoff/vp_path.toml`. None is from the model.
+drawn path in `signoff run signoff/vp_path.toml`, and in divider-large-step.md,
+path-a-grows-gate-delay-clkgen.md and fault-on-drawn-path.md, whose whole-circuit figures have
+both paths extracted. None is from the model.
