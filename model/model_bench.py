@@ -31,7 +31,7 @@ def main(argv=None):
     parser.add_argument("--retention", nargs=2, action="append", metavar=("RUN", "U"), required=True,
                         help="a path bench run's folder and its step u, V; one run has u = 0")
     parser.add_argument("--steps", type=int, required=True, help="active clocks of hold in each run")
-    parser.add_argument("--noise", required=True, help="the OTA noise run's folder")
+    parser.add_argument("--noise", required=True, help="the OTA noise run's folder: figures, phase 1's vout.txt, reset.txt")
     parser.add_argument("--period", type=float, required=True, help="clock period, s")
     parser.add_argument("--first-edge", type=float, required=True, help="path bench: time of rising edge n = 0, s")
     parser.add_argument("--lead", type=float, required=True, help="sample this long before the next rising edge, s")
@@ -68,16 +68,22 @@ def main(argv=None):
         out["delta_a_ns"], out["delta_b_ns"] = edges["delay_a_ns"], edges["delay_b_ns"]
 
         # NOISE
-        noise = measure.read_figures(FilePath(args.noise) / "figures.txt", ["cs_pf", "temp_c"])
-        spectrum = measure.read_record(FilePath(args.noise) / "vout.txt")
+        folder = FilePath(args.noise)
+        noise = measure.read_figures(folder / "figures.txt", ["cs_pf", "temp_c"])
+        state = measure.read_record(folder / "vout.txt")
+        reset = measure.read_record(folder / "reset.txt")
         path_gain = float(np.mean(gains))
         sigma_ktc = vm.ktc(noise["cs_pf"] * 1e-12, noise["temp_c"])
-        sigma_ota = vm.ota_sampled(spectrum[:, 0], spectrum[:, 1], fs)
-        out["ktc_uvrms"] = vm.input_noise(sigma_ktc, 0.0, path_gain, fs) * 1e6
-        out["ota_uvrms"] = vm.input_noise(0.0, sigma_ota, path_gain, fs) * 1e6
-        out["noise_uvrms"] = vm.input_noise(sigma_ktc, sigma_ota, path_gain, fs) * 1e6
-        out["cs_pf"], out["ota_sampled_uvrms"] = noise["cs_pf"], sigma_ota * 1e6
-        e = math.hypot(path_gain * sigma_ktc, sigma_ota)
+        sigma_state = vm.sampled(state[:, 0], state[:, 1], fs)
+        sigma_reset = vm.ota_reset(reset[:, 0], reset[:, 1], fs)
+        out["ota_p1_uvrms"] = vm.input_noise(0.0, 0.0, sigma_state, path_gain, fs) * 1e6
+        out["ota_reset_uvrms"] = vm.input_noise(0.0, sigma_reset, 0.0, path_gain, fs) * 1e6
+        out["ktc_uvrms"] = vm.input_noise(sigma_ktc, 0.0, 0.0, path_gain, fs) * 1e6
+        out["noise_uvrms"] = vm.input_noise(sigma_ktc, sigma_reset, sigma_state, path_gain, fs) * 1e6
+        out["cs_pf"] = noise["cs_pf"]
+        out["ota_p1_sample_uvrms"] = sigma_state * 1e6
+        out["ota_reset_sample_uvrms"] = vm.sampled(reset[:, 0], reset[:, 1], fs) * 1e6
+        e = math.sqrt((path_gain * sigma_ktc) ** 2 + (path_gain * sigma_reset) ** 2 + sigma_state ** 2)
 
         # THE MODEL'S IMPULSE
         # Path B is the same schematic as path A, which the path bench simulates, and takes A's

@@ -82,25 +82,42 @@ def retention(d, u):
 # ---- noise ----
 
 # Estimate only: ngspice has no periodic noise analysis and its devices are silent in transient.
-# Each sample of VIN carries the kT/C of the two sampling capacitors, 2 kT/Cs, where VIN enters.
-# The OTA's noise on the integrator's state (across Ci, from .noise in phase 1) is sampled once a
-# step, so its whole spectrum folds into the first Nyquist band. Offset storage subtracts the
-# sample taken T = 1/(2 fs) earlier, which weights the spectrum by |1 - exp(-j 2 pi f T)|^2 =
-# 4 sin^2(pi f T): twice the white part, and none of what is slower than T.
-#     sigma_ota^2  = integral S_state(f) 4 sin^2(pi f T) df
-#     sigma_in^2   = 2 kT/Cs + sigma_ota^2 / g^2          (a sample, referred to VIN)
-#     noise^2      = sigma_in^2 (f2 - f1) / (fs / 2)       (white over 0 .. fs/2, in f1 .. f2)
-def ota_sampled(freq, density, fs=200e3):
-    """sigma_ota, V: the state's noise density (V/rtHz at freq) sampled with offset storage.
-    The weight turns over every 2 fs, faster than a .noise sweep's decade steps, so the density is
-    interpolated (log-log) onto steps of fs/100 first."""
+# Three sampling events leave noise on a path's state, each taken from the .noise of its own
+# configuration (benches/ota_noise.sp):
+#   VIN onto each half's Cs                  kT/Cs a half
+#   RST opens at the end of the idle clock   each half's Cs holds the noise across it, S_reset(f)
+#   SH opens at the end of phase 1           Ci holds the noise across it, S_state(f)
+# One OTA's reset and phase-1 samples are Td = 1/(2 fs) apart. Noise slower than Td is common to
+# both, and offset storage subtracts it. Faster noise is independent in the two and adds in power.
+# So each density is taken once, less its correlation across Td:
+#     sigma^2    = integral S(f) (1 - cos(2 pi f Td)) df
+#     sigma_in^2 = 2 kT/Cs + 2 sigma_reset^2 + sigma_state^2 / g^2   (a sample at VIN, reset as VIN)
+#     noise^2    = sigma_in^2 (f2 - f1) / (fs / 2)                    (white over 0 .. fs/2)
+# Each Cs holds its reset sample as it holds VIN, and the top plates share their charge in phase 1,
+# so an integrator takes Cs/(2 Ci) of the difference of the two halves' samples, as of VIN - VREF.
+# Each half's sample thus has weight 1 at VIN (g at the state), and the two halves add in power.
+# The weight is near 0 for the OTA's 1/f noise. It also takes the shot noise of the gate currents
+# that Ci integrates (the on hold switch's, 1/f^2 in S_state) over Td/4 in place of the active
+# clock's T/2, which leaves sigma_state about 1 % low at ff_hot and less at the other corners.
+def sampled(freq, density, fs=200e3):
+    """sigma, V: one sample of a noise density (V/rtHz at freq), less what it shares with the
+    other sample Td away. The weight turns over every 1/Td = 2 fs, faster than a .noise sweep's
+    decade steps, so the density is interpolated (log-log) onto steps of fs/100 first."""
     freq, density = np.asarray(freq, float), np.asarray(density, float)
-    if len(freq) < 10 or np.any(np.diff(freq) <= 0) or np.any(density <= 0) or not np.all(np.isfinite(density)):
-        raise ValueError("the noise spectrum must be at least 10 rising frequencies of positive densities")
+    if (freq.ndim != 1 or freq.shape != density.shape or len(freq) < 10 or not np.all(np.isfinite(freq))
+            or freq[0] <= 0 or np.any(np.diff(freq) <= 0)):
+        raise ValueError("a noise spectrum needs at least 10 rising, positive frequencies, each with its density")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise ValueError("a noise density must be positive and finite")
     fine = np.union1d(freq, np.arange(freq[0], freq[-1], fs / 100))
     power = np.exp(np.interp(np.log(fine), np.log(freq), 2 * np.log(density)))
-    weight = 4 * np.sin(math.pi * fine / (2 * fs)) ** 2
+    weight = 1 - np.cos(2 * math.pi * fine / (2 * fs))
     return math.sqrt(np.trapezoid(power * weight, fine))
+
+
+def ota_reset(freq, density, fs=200e3):
+    """The reset term at VIN, V rms a sample: both halves' samples across Cs."""
+    return math.sqrt(2) * sampled(freq, density, fs)
 
 
 def ktc(cs, temp_c):
@@ -108,9 +125,9 @@ def ktc(cs, temp_c):
     return math.sqrt(2 * BOLTZMANN * (temp_c + 273.15) / cs)
 
 
-def input_noise(sigma_ktc, sigma_ota, g, fs=200e3, band=(49e3, 51e3)):
+def input_noise(sigma_ktc, sigma_reset, sigma_state, g, fs=200e3, band=(49e3, 51e3)):
     """Input-referred noise in the band, V rms."""
-    sigma_in = math.sqrt(sigma_ktc ** 2 + (sigma_ota / g) ** 2)
+    sigma_in = math.sqrt(sigma_ktc ** 2 + sigma_reset ** 2 + (sigma_state / g) ** 2)
     return sigma_in * math.sqrt((band[1] - band[0]) / (fs / 2))
 
 

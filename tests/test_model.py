@@ -15,6 +15,7 @@ FS = 200e3
 T = 1 / FS
 EDGE0 = 37.5e-6
 LEAD = 0.2e-6
+CASES = ROOT / "tests" / "cases"
 
 
 # ---- retention ----
@@ -72,35 +73,55 @@ def test_ktc_of_the_sampling_caps():
     sigma = vm.ktc(2e-12, 105.0)
     assert sigma == pytest.approx(math.sqrt(2 * 1.380649e-23 * 378.15 / 2e-12), rel=1e-12)
     assert sigma == pytest.approx(72.3e-6, abs=0.1e-6)
-    assert vm.input_noise(sigma, 0.0, 1.0) == pytest.approx(sigma * 0.1414, rel=1e-3)
+    assert vm.input_noise(sigma, 0.0, 0.0, 1.0) == pytest.approx(sigma * 0.1414, rel=1e-3)
 
 
-def test_input_noise_refers_the_ota_through_the_gain():
-    assert vm.input_noise(0.0, 1e-3, 0.5) == pytest.approx(2e-3 * math.sqrt(2e3 / 100e3), rel=1e-12)
-    assert vm.input_noise(3e-6, 4e-6, 1.0) == pytest.approx(5e-6 * math.sqrt(0.02), rel=1e-12)
+def test_input_noise_refers_the_state_through_the_gain_and_the_reset_as_vin():
+    assert vm.input_noise(0.0, 0.0, 1e-3, 0.5) == pytest.approx(2e-3 * math.sqrt(2e3 / 100e3), rel=1e-12)
+    assert vm.input_noise(0.0, 1e-3, 0.0, 0.5) == pytest.approx(1e-3 * math.sqrt(2e3 / 100e3), rel=1e-12)
+    assert vm.input_noise(2e-6, 4e-6, 4e-6, 1.0) == pytest.approx(6e-6 * math.sqrt(0.02), rel=1e-12)
 
 
-def test_offset_storage_doubles_white_noise():
-    freq = np.logspace(1, 9, 161)
+WHITE_FREQ = np.logspace(1, 9, 161)
+
+
+def test_reset_term_of_a_white_density():
+    """100 nV/rtHz from 10 Hz to 1 GHz, Td = 1/(2 fs) = 2.5 us:
+    integral 1e-14 (1 - cos(2 pi f Td)) df = 1e-14 ((1e9 - 10) - (sin(2 pi 1e9 Td) - sin(2 pi 10 Td)) / (2 pi Td))
+    = 1e-14 ((1e9 - 10) - (0 - 1.5708e-4) / 1.5708e-5) = 1e-14 (1e9 - 10 + 10) = 1e-5 V^2 a half,
+    and the two halves at VIN 2e-5 V^2: 4.472 mV a sample, 632.5 uV in 49 to 51 kHz."""
     density = np.full(161, 100e-9)
-    assert vm.ota_sampled(freq, density) == pytest.approx(math.sqrt(2 * 1e-14 * (1e9 - 10)), rel=1e-3)
+    assert vm.sampled(WHITE_FREQ, density) == pytest.approx(math.sqrt(1e-5), rel=1e-4)
+    sigma = vm.ota_reset(WHITE_FREQ, density)
+    assert sigma == pytest.approx(4.4721e-3, rel=1e-4)
+    assert vm.input_noise(0.0, sigma, 0.0, 0.98) == pytest.approx(632.46e-6, rel=1e-4)
 
 
-def test_offset_storage_removes_slow_noise():
-    freq = np.logspace(1, 9, 161)
-    density = np.where(freq < 1e3, 1e-6, 1e-15)
-    assert vm.ota_sampled(freq, density) < 0.02 * math.sqrt(np.trapezoid(density ** 2, freq))
+def test_slow_noise_is_common_to_reset_and_phase_1():
+    density = np.where(WHITE_FREQ < 1e3, 1e-6, 1e-15)
+    assert vm.sampled(WHITE_FREQ, density) < 0.02 * math.sqrt(np.trapezoid(density ** 2, WHITE_FREQ))
 
 
-@pytest.mark.parametrize("bad", ["short", "negative", "nan"])
-def test_noise_spectrum_must_be_whole(bad):
-    freq, density = np.logspace(1, 9, 161), np.full(161, 1e-7)
-    if bad == "short":
-        freq, density = freq[:5], density[:5]
-    else:
-        density[40] = -1e-7 if bad == "negative" else math.nan
+def read_case(name):
+    """A spectrum case as columns, however garbled; an empty file gives no rows."""
+    rows = [[float(word) for word in line.split()] for line in (CASES / name).read_text().splitlines() if line.strip()]
+    data = np.array(rows, float).reshape(-1, 2)
+    return data[:, 0], data[:, 1]
+
+
+GARBLED = ["reset_short.txt", "reset_repeated_frequency.txt", "reset_falling_frequency.txt",
+           "reset_negative_density.txt", "reset_nan_density.txt", "reset_empty.txt"]
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_reset_term_refuses_a_garbled_spectrum(case):
     with pytest.raises(ValueError):
-        vm.ota_sampled(freq, density)
+        vm.ota_reset(*read_case(case))
+
+
+def test_reset_term_refuses_unequal_columns():
+    with pytest.raises(ValueError):
+        vm.ota_reset(WHITE_FREQ, np.full(160, 1e-7))
 
 
 # ---- the model bench's Python step on synthetic runs ----
@@ -130,6 +151,7 @@ def bench_args(tmp_path, transistors, steps=8):
     noise.mkdir()
     freq = np.logspace(1, 9, 161)
     np.savetxt(noise / "vout.txt", np.column_stack([freq, np.full(161, 10e-9)]))
+    np.savetxt(noise / "reset.txt", np.column_stack([freq, np.full(161, 20e-9)]))
     (noise / "figures.txt").write_text("ota_vout_dc = 0.3\ntemp_c = 27\ncs_pf = 2.0\nota_state_uvrms = 316\n")
     args += ["--steps", str(steps), "--noise", str(noise), "--period", "5e-6", "--first-edge", str(EDGE0),
              "--lead", str(LEAD), "--first", "5", "--count", "59"]
@@ -159,14 +181,21 @@ def test_bench_reads_the_parameters_and_the_noise(tmp_path, capsys):
     assert got["model_pole_radius"] == pytest.approx(math.sqrt(1 - 0.004), abs=2e-5)
     # the joint fit's centre is pulled some 16 Hz by the unequal path radii
     assert got["model_fc_hz"] == pytest.approx(50e3, abs=25)
+    # white densities from 10 Hz to 1 GHz, each sample 1e9 Hz times its density squared (as in
+    # test_reset_term_of_a_white_density): the state 10 nV/rtHz, each half's Cs 20 nV/rtHz
     path_gain = (0.99 + 0.99 + 0.98 + 0.97) / 4
-    ota = math.sqrt(2 * 1e-16 * 1e9) / path_gain * math.sqrt(0.02)
+    state = math.sqrt(1e-16 * 1e9) / path_gain * math.sqrt(0.02)
+    reset = math.sqrt(2 * 4e-16 * 1e9) * math.sqrt(0.02)
     ktc = math.sqrt(2 * 1.380649e-23 * 300.15 / 2e-12) * math.sqrt(0.02)
-    assert got["noise_uvrms"] == pytest.approx(1e6 * math.hypot(ota, ktc), rel=1e-3)
+    assert got["ota_p1_uvrms"] == pytest.approx(1e6 * state, rel=1e-3)
+    assert got["ota_reset_uvrms"] == pytest.approx(1e6 * reset, rel=1e-3)
+    assert got["ktc_uvrms"] == pytest.approx(1e6 * ktc, rel=1e-3)
+    assert got["noise_uvrms"] == pytest.approx(1e6 * math.sqrt(state ** 2 + reset ** 2 + ktc ** 2), rel=1e-3)
     assert got["peak_err_db"] == pytest.approx(abs(got["model_window_peak_gain_db"] - 45), abs=1e-6)
 
 
-@pytest.mark.parametrize("bad", ["no_baseline", "no_noise_figure", "garbled_transistors", "missing_record"])
+@pytest.mark.parametrize("bad", ["no_baseline", "no_noise_figure", "garbled_transistors", "missing_record",
+                                 "no_reset_record", *GARBLED])
 def test_bench_fails_on_missing_or_garbled_input(tmp_path, capsys, bad):
     args = bench_args(tmp_path, TRANSISTORS)
     if bad == "no_baseline":
@@ -174,6 +203,10 @@ def test_bench_fails_on_missing_or_garbled_input(tmp_path, capsys, bad):
         del args[i - 2:i + 1]
     elif bad == "no_noise_figure":
         (tmp_path / "noise" / "figures.txt").write_text("temp_c = 27\n")
+    elif bad == "no_reset_record":
+        (tmp_path / "noise" / "reset.txt").unlink()
+    elif bad in GARBLED:
+        (tmp_path / "noise" / "reset.txt").write_text((CASES / bad).read_text())
     elif bad == "garbled_transistors":
         (tmp_path / "impulse.log").write_text("fc_hz = 50000\npeak_gain_db = nope\n")
     else:

@@ -86,7 +86,7 @@ is `signoff sim signoff/veepath.toml BENCH` at each corner; "by hand" a bench of
 | drawn path: loss mu_p a step over four clocks (own row; stretch 0.004) | <= 0.0199 | 0.00056 | | | the same |
 | drawn path: area | - | 22 334 um2 (210.1 x 106.3 um) | | | layout |
 | image at 55 kHz for 45 kHz in, worst of 20 seeds | <= -40 dBc | -62.35 | - | - | image bench by hand (schematic paths, RC clock generator) |
-| noise 49 to 51 kHz, input-referred (estimate) | <= 50 uV rms | 57.9 | 50.0 | 65.5 | model bench by hand, block part (.noise and kT/C) |
+| noise 49 to 51 kHz, input-referred (estimate) | <= 50 uV rms | 57.9 | 48.5 | 66.1 | model bench by hand, block part (.noise of phase 1 and of reset, and kT/C) |
 | power-down current at 105 C, sequencer leakage | <= 200 nA, - | | | 128.9, 244.7 | powerdown bench, transistor sequencer (block, ff_hot) |
 | VREF pin in HOLD, hold caps at HOLD's end (own rows) | <= 0.5 mV, <= 5 mV | 0.045, 0.0 | | | hold bench (block, tt) |
 | OTA phase margin in reset, worst setting | >= 55 deg | 61.7 | 65.2 | 56.1 | CI (stability) |

@@ -84,7 +84,7 @@ loads.
 | OTA phase margin in reset | at least 55 deg | 61.7 | 65.2 | 56.1 | schematic OTA, CI |
 | bias start-up | at most 10 us | 4.00 | 6.56 | 1.82 | schematic, CI |
 | image at 55 kHz for 45 kHz in, worst of 20 seeds | at most -40 dBc | -62.35 | | | model with each seed's schematic mismatch (RC clock generator), by hand |
-| noise 49 to 51 kHz, input-referred | at most 50 uV rms | 57.9 | 50.0 | 65.5 | model (estimate from .noise and kT/C), by hand |
+| noise 49 to 51 kHz, input-referred | at most 50 uV rms | 57.9 | 48.5 | 66.1 | model (estimate from .noise of phase 1 and of reset, and kT/C), block runs by hand |
 
 The OTA's reset phase margin at ff_hot (56.1 deg) is the smallest margin met. The active current
 at tt misses the 10 uA stretch goal. The noise estimate misses its row at every corner

@@ -14,6 +14,9 @@ band. Offset storage subtracts the sample taken half a clock earlier, which weig
 2 kT/Cs a sample where VIN enters, refers the OTA part to VIN through the path gain, and takes the
 share of 49 to 51 kHz in 0 to fs/2.
 
+That weighting is no longer used. The estimate now follows each sampling event in its own
+configuration (doc/notes/noise-estimate-per-sampling-event.md).
+
 ## Failure
 The estimate is over the row's 50 uV at every corner (model bench with `--at transistors=0`,
 schematic, run folders build/model_tt_blocks, build/model_ss_cold and build/model_ff_hot):
@@ -47,4 +50,4 @@ Not made yet, as it changes vp_ota, vp_sw or the capacitor sizes. Candidates:
 
 The estimate also has a known pessimism: it takes the state's noise in the phase 1 configuration,
 while the charge on Ci is left by the SH and CI openings, when part of that noise no longer reaches
-Ci. A better estimate would follow each opening in its own configuration.
+Ci. A better estimate would follow each opening in its own configuration, which the estimate now does.
