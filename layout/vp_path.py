@@ -233,9 +233,11 @@ def ota(x0, y0, inp, inn, out, suffix):
 # ---- switches ----
 def switches(x0, y0):
     chg = Channel(y0, ["RST", "TM", "CI", "SP", "SN", "SH", "RP", "RN", "CH", "SM"])
-    chs = Channel(y0 + 9.7, ["OUT_P", "CIB_P", "VSS", "MRP", "VG_P", "CST_P", "VSS", "CHT_P", "VIN",
-                             "CMT", "VOUT", "VREFC", "CHT_N", "VSS", "CST_N", "VG_N", "MRN", "VSS",
-                             "CIB_N", "OUT_N"])
+    # VIN has only VSS and VREFC beside it: a step on a neighbour at a rising CLK edge is sampled
+    # by the other path (doc/notes/vin-coupling-drawn-path.md)
+    chs = Channel(y0 + 9.7, ["OUT_P", "CIB_P", "VSS", "MRP", "VG_P", "CST_P", "VSS", "CHT_P", "CMT",
+                             "VOUT", "VSS", "VIN", "VREFC", "CHT_N", "VSS", "CST_N", "VG_N", "MRN",
+                             "VSS", "CIB_N", "OUT_N"])
     ys = y0 + 7.7
     row = [("OUT_P", "RST", "MRP", 1, 0.13), ("MRP", "RST", "VG_P", 1, 0.13),         # MRP1 MRP2
            ("MRP", "TM", "VREFC", 0.5, 0.13), ("CIB_P", "CI", "VG_P", 0.15, 2.5),     # MRP3 MCP
@@ -344,11 +346,11 @@ cap_array(ARRAY_X, ARRAY_Y, buses)
 
 # path spines, one a net that meets more than one channel, and VSS shields. A virtual ground has
 # only VSS or its own CST beside it, CST only VSS or its own virtual ground, and Ci's floating
-# plate only VSS or its own output.
+# plate only VSS or its own output. VIN has a VSS spine between it and the phase lines.
 PORTS = ["VDDA", "VSS", "VIN", "VREFQ", "VREFC", "VOUT", "NB", "PB", "PD", "RST", "CI", "TM", "SM",
          "SP", "SN", "SH", "RD", "CH", "RP", "RN"]
 SPINES = ["VDDA", "PB", "NB", "PD", "RD", "RST", "CI", "TM", "SM", "SP", "SN", "SH", "CH", "RP", "RN",
-          "VIN", "VREFC", "VREFQ", "VSS", "OUT_P", "CIB_P", "VSS", "VG_P", "CST_P", "VSS", "CHT_P", "CMT",
+          "VSS", "VIN", "VREFC", "VREFQ", "VSS", "OUT_P", "CIB_P", "VSS", "VG_P", "CST_P", "VSS", "CHT_P", "CMT",
           "VOUT", "CHT_N", "VSS", "CST_N", "VG_N", "VSS", "CIB_N", "OUT_N", "VSS"]
 for k, net in enumerate(SPINES):
     spines.setdefault(net, []).append(68.0 + k * PITCH)
