@@ -28,8 +28,5 @@ decaying at tt, 0.99976 and 0.99977 a clock.
   arm (the configuration's options throughout, 64 clocks, tt) is in README, "Simulation time".
 
 ## Status
-Not mended. pole_radius, pole_radius_mismatch, function_corners and the path rows stand in
-signoff/pending with these figures. Left to look at: coupling between the paths through VREF and
-VOUT in the whole circuit (the fit reads no turn, kappa = 0), and the order of SH, CH and RD at
-the gate-delay gaps, which differ between the paths (SH of A waits for SM of B and the other way
-round, and UA is a NAND with HOLD where UB is an inverter).
+Mended in the layout: the RN spine ran beside VIN, and the edge was sampled by the other path
+(vin-coupling-drawn-path.md). The clock generator and the options were not the cause.
