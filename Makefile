@@ -131,8 +131,11 @@ TOL_CORNERS ?= tt ss_cold
 tolerance-study: seq layout
 	for c in $(TOL_CORNERS); do \
 	  signoff sim signoff/veepath.toml mismatch --corner $$c --samples 0 --at loose=0,1 --out build/tol/$$c > build/tol-$$c.log 2>&1 & \
-	  signoff sim signoff/veepath.toml wakeup --corner $$c --at loose=0,1 --out build/tol/wakeup-$$c > build/tol-wakeup-$$c.log 2>&1 & \
 	done; wait
+	# the wakeup bench runs four transients an arm, so one corner at a time
+	for c in $(TOL_CORNERS); do \
+	  signoff sim signoff/veepath.toml wakeup --corner $$c --at loose=0,1 --out build/tol/wakeup-$$c > build/tol-wakeup-$$c.log 2>&1; \
+	done
 	status=0; for c in $(TOL_CORNERS); do \
 	  r=build/tol/$$c/spec/mismatch/$${c}_loose; w=build/tol/wakeup-$$c/spec/wakeup/$${c}_loose; \
 	  $(PYTHON) model/tolerance.py record --label "$$c " --tight $${r}_0.0 --loose $${r}_1.0 || status=1; \

@@ -18,15 +18,16 @@ levels="0.2 -0.2 0"
 period=5e-6
 lead=0.2e-6
 first=5
-count=59
+count=200   # the model's own record, read over as many clocks as the transistors' states
 
 # WHOLE-CIRCUIT IMPULSE
-# pulsed and unpulsed side by side, read as the impulse bench reads them
+# the impulse bench's deck over 207 clocks, read as that bench reads it (review V17: a 64-clock
+# record can't fix 1 - r^2 to the 12 % that 1 dB allows)
 if [ "$transistors" != 0 ]; then
   mkdir -p "$dir/impulse"
-  SIGNOFF_DIR=$dir/impulse setsid -w benches/whole.sh benches/record.sp pulsed:pulse=0.2,nclk=64 unpulsed:pulse=0,nclk=64 -- \
-    python3 model/measure.py impulse --period $period --first-edge 37.505e-6 --lead $lead --first $first \
-    --count $count --pulse 0.2 --pulsed "$dir/impulse/pulsed/vout.txt" --unpulsed "$dir/impulse/unpulsed/vout.txt" \
+  SIGNOFF_DIR=$dir/impulse setsid -w benches/whole.sh benches/impulse.sp record -- \
+    python3 model/measure.py states --record "$dir/impulse/record/impulse.txt" --period $period \
+    --first-edge 37.505e-6 --lead $lead --pulse 0.2 --clocks 207 \
     > "$dir/impulse/figures.log" 2> "$dir/impulse/whole.log" &
   impulse=$!
   # its own process group, stopped with this script if a block run fails

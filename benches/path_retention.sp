@@ -1,8 +1,9 @@
 path retention: one vp_path (path A) clocked by vp_clkgen, a step of u on VIN, then held for a count of A's active clocks
 * The circuit is that of benches/path.sp. The model bench runs this deck once for each level u
 * (u = 0 is the baseline) and reads D = OUT_P - OUT_N from vout.txt. The sampling edges of both
-* paths go to figures.txt.
-.include $ROOT/netlist/vp_path.spice
+* paths go to figures.txt. vp_path is the cells' own: the drawn path's extraction where the
+* configuration lists its layout. Path B's two OTAs load the bias as schematic vp_ota.
+.include $ROOT/netlist/vp_ota.spice
 
 * HOLD falls 1 ns after rising edge 7 (37.5 us), which starts clock n = 0 (A active). A samples
 * the step at rising edge 2 (sign -, so y_P = -u). D(k) is read 0.2 us before rising edge 3 + 2k,

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # usage: benches/whole.sh DECK NAME[:PARAM=VALUE,...] ... -- MEASURE COMMAND
-# One folder a run under $SIGNOFF_DIR, one ngspice thread each, side by side; NAME/vout.txt is what
-# the deck writes, and the measure command runs in the project root once every run has ended well.
+# One folder a run under $SIGNOFF_DIR, one ngspice thread each, side by side; NAME/vout.txt (or
+# NAME/impulse.txt) is what the deck writes, and the measure command runs in the project root once
+# every run has ended well.
 # A deck may also write its own figures to NAME/figures.txt (lines "name = number"): they are
 # printed before the measure command's.
 set -euo pipefail
@@ -53,8 +54,8 @@ for i in "${!pids[@]}"; do
     echo "whole.sh: ngspice failed in $name" >&2; status=1
   elif grep -qiE 'timestep too small|error' "$SIGNOFF_DIR/$name/run.log"; then
     grep -iE 'timestep too small|error' "$SIGNOFF_DIR/$name/run.log" | head -3 >&2; status=1
-  elif [ ! -s "$SIGNOFF_DIR/$name/vout.txt" ]; then
-    echo "whole.sh: $name wrote no vout.txt" >&2; status=1
+  elif [ ! -s "$SIGNOFF_DIR/$name/vout.txt" ] && [ ! -s "$SIGNOFF_DIR/$name/impulse.txt" ]; then
+    echo "whole.sh: $name wrote no vout.txt or impulse.txt" >&2; status=1
   fi
 done
 [ $status -eq 0 ] || exit $status

@@ -201,8 +201,11 @@ block runs. "Not run yet" means exactly that.
    * - V11
      - the noise row is missed (57.9, 50.0, 65.5 uV)
      - serious
-     - not taken up here: the noise estimate and the circuit's sizing against it are open
-     - signoff/pending (noise)
+     - open: the estimate now follows each sampling event (V18) and still reads 57.9, 48.5 and
+       66.1 uV; a sizing study (larger Cc, Rz near 1/gm6, a short hold switch with a series
+       rhigh, a 6 pF VREFQ filter) reads 37.0, 30.9 and 43.8 uV but grows at ss_cold and is not
+       in the circuit (doc/notes/noise-sizing.md)
+     - model bench by hand, block part, schematic; signoff/pending (noise)
    * - V12
      - the per-path fit does not settle near fs/4, and each impulse sample took two transients
      - moderate
@@ -244,8 +247,10 @@ block runs. "Not run yet" means exactly that.
    * - V18
      - the noise estimate does not follow each sampling event in its own configuration
      - moderate
-     - not taken up here
-     - signoff/pending (noise)
+     - benches/ota_noise.sp runs .noise of one vp_ota in phase 1 and in unity-gain reset loaded
+       by Cs; the model takes each sample once, less what the two share across 2.5 us, and both
+       halves' reset samples at VIN (doc/notes/noise-estimate-per-sampling-event.md)
+     - model bench by hand (block part, three corners); tests/test_model.py
    * - V19
      - extra CLK breakpoints cost 22 % and cured nothing; tone and tone45 are two runs
      - moderate

@@ -62,31 +62,33 @@ Figures come from the whole circuit with both drawn paths extracted (signoff/vee
 vp_path with its layout) and every other block on its schematic (transistor netlists with junction
 areas and estimated wire loads), unless a row says "schematic" or "model". The sequencer is
 co-simulated from its synthesised netlist in every whole-circuit bench but powerdown ("Simulation
-time"). Each row names its run: "CI" is `signoff run
-signoff/veepath.toml` (figures in build/signoff/veepath/report.json after `bash .ci/run`); "block"
-is `signoff sim signoff/veepath.toml BENCH` at each corner; "by hand" a bench of benches/whole.toml.
+time"). Each row names its run: "sign-off" is `signoff run signoff/veepath.toml` on this
+circuit in the working tree (3 609 s; figures in build/signoff/veepath/report.json), which
+`bash .ci/run` repeats; "CI" is the same from an earlier CI run whose bench this circuit did not
+change; "block" is `signoff sim signoff/veepath.toml BENCH` at each corner; "by hand" a bench of
+benches/whole.toml.
 
 | row or figure | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| centre frequency, impulse | 49 750 - 50 250 Hz | 50 000 | 50 000 | 50 000 | CI (impulse; no coupling resolved, see pending impulse-fc) |
-| pole radius, worse path | 0.99 - 1 (stretch 0.998) | 1.000308 | 1.000231 | 0.997413 | CI (impulse) |
-| radius of path A, path B | 0.99 - 1 | 1.000308, 1.000001 | 1.000231, 0.999948 | 0.997936, 0.997413 | CI (impulse) |
-| path gain g_A, g_B | - | 0.9943, 0.9931 | 0.9941, 0.9940 | 1.0110, 1.0087 | CI (impulse) |
-| peak gain at fs/4, path A, path B | >= 30 dB | -, - | -, 79.6 | 47.8, 45.8 | CI (impulse; none where the state grows) |
-| active supply current (VDDA; the co-simulated sequencer's clock is stopped after READY) | <= 20 uA (stretch 10) | 14.00 | 6.82 | 31.61 | CI (impulse) |
-| radius of path A, path B over 64 clocks, 20 seeds | 0.99 - 1 | A 1.00014 - 1.00054, B 0.99969 - 1.00017 | | | CI (mismatch) |
-| centre frequency over 64 clocks, 20 seeds | 49 750 - 50 250 Hz | 50 000 (every seed) | | | CI (mismatch) |
-| 50 kHz tone, gain over the tone's clocks 120 to 199 | >= 30 dB | 37.48 | | | tone bench (block) |
-| fs/4 line of the P/N offsets, VIN at VREF (clocks 0 to 15) | <= 2 mV (architecture) | 1.19 mV | | | tone bench (block) |
-| 45 kHz tone: gain, and the 55 kHz image against it (own row) | -, <= -30 dBc | 10.80 dB, -9.69 dBc | | | tone45 bench (block); the 50 kHz response of the tone's onset, 33 mV and growing, leaks into the 55 kHz bin |
-| READY after release, worst of four release phases after a burst | <= 40 us | 29.98 | 29.99 | 29.98 | wakeup bench (block) |
-| OTA outputs at READY against reset, worst of four phases | <= 5 mV | 0.0005 | 0.0120 | 0.0013 | wakeup bench (block) |
-| VOUT residue of the burst over 8 clocks after READY, worst phase (own figure) | - | 1.15 mV | 0.92 mV | 0.49 mV | wakeup bench (block) |
-| drawn path: gain g_p, one 0.2 V step (own row) | 0.98 - 1.02 | 0.9920 | | | extracted, path_step at tt with the gate-delay clock generator (block) |
-| drawn path: loss mu_p a step over four clocks (own row; stretch 0.004) | <= 0.0199 | 0.00056 | | | the same |
+| centre frequency, impulse | 49 750 - 50 250 Hz | - | 50 000 | 50 000 | sign-off (impulse; no coupling resolved, see pending impulse-fc; the tt run stops, see below) |
+| pole radius, worse path | 0.99 - 1 (stretch 0.998) | - | 0.999726 | 0.996765 | sign-off (impulse) |
+| radius of path A, path B | 0.99 - 1 | 0.99969, 0.99950 (64 clocks) | 0.999809, 0.999726 | 0.997399, 0.996765 | sign-off (impulse); tt from the tolerance study's mismatch deck |
+| path gain g_A, g_B | - | 0.9912, 0.9911 (64 clocks) | 0.9922, 0.9930 | 1.0016, 1.0051 | sign-off (impulse); tt as above |
+| peak gain at fs/4, path A, path B | >= 30 dB | 63.98, 59.97 (64 clocks) | 68.28, 65.16 | 45.70, 43.84 | sign-off (impulse); tt as above |
+| active supply current (VDDA; the co-simulated sequencer's clock is stopped after READY) | <= 20 uA (stretch 10) | 14.0 (87.5 - 787.5 us) | 6.82 | 31.62 | sign-off (impulse) |
+| radius of path A, path B over 64 clocks, 20 seeds | 0.99 - 1 | A 0.99946 - 0.99987, B 0.99924 - 0.99955 (18 seeds) | | | sign-off (mismatch; seeds 2 and 9 stop, see below) |
+| centre frequency over 64 clocks, 20 seeds | 49 750 - 50 250 Hz | 50 000 (18 seeds) | | | sign-off (mismatch) |
+| 50 kHz tone, gain over the tone's clocks 120 to 199 | >= 30 dB | 37.25 | | | sign-off (tone) |
+| fs/4 line of the P/N offsets, VIN at VREF (clocks 0 to 15) | <= 2 mV (architecture) | 0.45 mV | | | sign-off (tone) |
+| 45 kHz tone: gain, and the 55 kHz image against it (own row) | -, <= -30 dBc | 10.43 dB, -27.74 dBc | | | sign-off (tone45) |
+| READY after release, worst of four release phases after a burst | <= 40 us | 29.98 | 29.99 | 29.98 | sign-off (wakeup) |
+| OTA outputs at READY against reset, worst of four phases | <= 5 mV | 0.0005 | 0.0109 | 0.0014 | sign-off (wakeup) |
+| VOUT residue of the burst over 8 clocks after READY, worst phase (own figure) | - | 1.17 mV | 0.94 mV | 0.50 mV | sign-off (wakeup) |
+| drawn path: gain g_p, one 0.2 V step (own row) | 0.98 - 1.02 | 0.9919 | 0.9928 | 0.9886 | extracted, path_step (`signoff run signoff/vp_path.toml`) |
+| drawn path: loss mu_p a step over four clocks (own row; stretch 0.004) | <= 0.0199 | 0.00059 | 0.00038 | 0.00422 | the same |
 | drawn path: area | - | 22 334 um2 (210.1 x 106.3 um) | | | layout |
 | image at 55 kHz for 45 kHz in, worst of 20 seeds | <= -40 dBc | -62.35 | - | - | image bench by hand (schematic paths, RC clock generator) |
-| noise 49 to 51 kHz, input-referred (estimate) | <= 50 uV rms | 57.9 | 48.5 | 66.1 | model bench by hand, block part (.noise of phase 1 and of reset, and kT/C) |
+| noise 49 to 51 kHz, input-referred (estimate) | <= 50 uV rms | 57.9 | 48.5 | 66.1 | model bench by hand, block part (.noise of phase 1 and of reset, and kT/C; schematic); 58.1 at tt with the drawn path's retention runs |
 | power-down current at 105 C, sequencer leakage | <= 200 nA, - | | | 128.9, 244.7 | powerdown bench, transistor sequencer (block, ff_hot) |
 | VREF pin in HOLD, hold caps at HOLD's end (own rows) | <= 0.5 mV, <= 5 mV | 0.045, 0.0 | | | hold bench (block, tt) |
 | OTA phase margin in reset, worst setting | >= 55 deg | 61.7 | 65.2 | 56.1 | CI (stability) |
@@ -102,7 +104,11 @@ is `signoff sim signoff/veepath.toml BENCH` at each corner; "by hand" a bench of
 | clock generator: MOS | <= 180 | 180 | | | netlist/vp_clkgen.spice |
 | PD receiver: hysteresis, PDI 10-90 % rise with its 1 pF | - | 311 mV, 6.3 ns | 361 mV, 7.1 ns | 291 mV, 5.9 ns | block (pdrx) |
 
-Path A's state grows at tt and ss_cold; the cause is not found (doc/notes/path-a-grows-gate-delay-clkgen.md).
+Path A's state grew at tt and ss_cold while the RN line ran beside VIN in the drawn path; with VIN
+shielded both paths decay (doc/notes/vin-coupling-drawn-path.md). Since then three whole-circuit
+runs at tt stop with "timestep too small" under ngspice's defaults (the impulse run at 787.5 us,
+mismatch seeds 2 and 9), so their rows stand in signoff/pending
+(doc/notes/whole-timestep-too-small.md).
 
 ## Simulation time
 
@@ -139,6 +145,8 @@ in each row; this build's `rusage cputime` prints nothing. Time points and itera
 | mismatch, tt, a seed (about 14 runs on 8 cores) | 357.5 us | 20 | 220 / about 600 | | 544 s | 1.5 |
 | wakeup, a release phase, tt / ss_cold / ff_hot (15 runs on 8 cores) | 280 us | 12 | 217 between 40 and 175 us; about 600 before, about 820 after | | 1 120 - 1 185 s | about 4 |
 | tone and tone45, tt (3 to 15 runs on 8 cores) | 1 122.5 us | 2 | 222 / about 600 | 1 003 | 1 679 / 1 685 s | 1.5 |
+| impulse, ss_cold / ff_hot, `signoff run` with VIN shielded (about 17 runs on 8 cores; the tt run stopped) | 1 072.5 us | 2 | 220 | 982 | 1 379 / 1 354 s | 1.3 |
+| tone and tone45, tt, the same `signoff run` | 1 122.5 us | 2 | 218 | 958 | 1 506 / 1 171 s | 1.0 - 1.3 |
 
 The tolerance study (`make tolerance-study`, model/tolerance.py) runs the mismatch deck (64
 clocks, no mismatch drawn) and the wakeup bench at tt and ss_cold under the configuration's

@@ -17,9 +17,9 @@ A power-down pin stops every current path. On release, a sequencer keeps the pat
 fixed number of clocks while the bias and the OTAs settle, then raises READY.
 
 This issue of the datasheet holds the whole circuit's figures with both drawn paths extracted and
-the gate-delay clock generator, and the model's first figures. In this state path A's state grows
-slowly at tt and ss_cold (a pole radius just over 1), which the specification does not allow;
-signoff/pending lists it with every other open item.
+the gate-delay clock generator, and the model's first figures. The tt impulse run stops in
+simulation ("timestep too small" under ngspice's defaults), so the tt figures of the impulse come
+from 64-clock records; signoff/pending lists it with every other open item.
 
 ## Pins
 
@@ -64,7 +64,8 @@ capacitors) and ff_hot (ff, 1.32 V, 105 C, fast resistors and capacitors).
 
 ## Results
 
-"CI" is `signoff run signoff/veepath.toml`: the whole circuit on transistors, both paths the
+"Sign-off" is `signoff run signoff/veepath.toml` (3 609 s, in the working tree on this circuit; CI
+runs the same) and "CI" the same from an earlier CI run: the whole circuit on transistors, both paths the
 drawn path's extraction, the sequencer co-simulated from its synthesised netlist (its transistors
 in the power-down figures); "block" is one bench of it run alone (`signoff sim`); "by hand" a bench
 of benches/whole.toml. The other blocks are schematics with junction areas and estimated wire
@@ -72,13 +73,13 @@ loads.
 
 | figure | limit | tt | ss_cold | ff_hot | view, run |
 |---|---|---|---|---|---|
-| centre frequency | 49 750 to 50 250 Hz | 50 000 | 50 000 | 50 000 | extracted paths, CI (impulse) |
-| pole radius, path A / path B | 0.99 to 1 | 1.000308 / 1.000001 | 1.000231 / 0.999948 | 0.997936 / 0.997413 | extracted paths, CI (impulse) |
-| peak gain at fs/4, worse path | at least 30 dB | none (a state grows) | none (path A grows) | 45.8 | extracted paths, CI (impulse) |
-| active supply current (VDDA) | at most 20 uA (stretch 10) | 14.00 | 6.82 | 31.61 | extracted paths, CI (impulse) |
-| 50 kHz tone, gain after 200 clocks | at least 30 dB | 37.48 | | | extracted paths, block (tone) |
-| wake-up time, worst of four release phases | at most 40 us | 29.98 | 29.99 | 29.98 | extracted paths, block (wakeup) |
-| OTA outputs against reset at READY | at most 5 mV | 0.0005 | 0.0120 | 0.0013 | extracted paths, block (wakeup) |
+| centre frequency | 49 750 to 50 250 Hz | 50 000 (64 clocks) | 50 000 | 50 000 | extracted paths, sign-off (impulse); tt from the tolerance study's mismatch deck |
+| pole radius, path A / path B | 0.99 to 1 | 0.99969 / 0.99950 (64 clocks) | 0.999809 / 0.999726 | 0.997399 / 0.996765 | extracted paths, sign-off (impulse); tt as above |
+| peak gain at fs/4, worse path | at least 30 dB | 59.97 (64 clocks) | 65.16 | 43.84 | extracted paths, sign-off (impulse); tt as above |
+| active supply current (VDDA) | at most 20 uA (stretch 10) | 14.0 | 6.82 | 31.62 | extracted paths, sign-off (impulse) |
+| 50 kHz tone, gain after 200 clocks | at least 30 dB | 37.25 | | | extracted paths, sign-off (tone) |
+| wake-up time, worst of four release phases | at most 40 us | 29.98 | 29.99 | 29.98 | extracted paths, sign-off (wakeup) |
+| OTA outputs against reset at READY | at most 5 mV | 0.0005 | 0.0109 | 0.0014 | extracted paths, sign-off (wakeup) |
 | power-down current at 105 C, sequencer apart | at most 200 nA | | | 128.9 | block (powerdown) |
 | sequencer leakage at 105 C | reported | | | 244.7 | block (powerdown) |
 | OTA phase margin in reset | at least 55 deg | 61.7 | 65.2 | 56.1 | schematic OTA, CI |
@@ -87,8 +88,8 @@ loads.
 | noise 49 to 51 kHz, input-referred | at most 50 uV rms | 57.9 | 48.5 | 66.1 | model (estimate from .noise of phase 1 and of reset, and kT/C), block runs by hand |
 
 The OTA's reset phase margin at ff_hot (56.1 deg) is the smallest margin met. The active current
-at tt misses the 10 uA stretch goal. The noise estimate misses its row at every corner
-(doc/notes/noise-estimate-over-limit.md).
+at tt misses the 10 uA stretch goal. The noise estimate misses its row at tt and ff_hot
+(doc/notes/noise-estimate-per-sampling-event.md).
 
 ## Curves
 
