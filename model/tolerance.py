@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""The tolerance study: one bench run under the configuration's options throughout (tight) and under
-the deck's schedule (ngspice's defaults between the supply ramp, the PD edges and the wake-ups)."""
-
 import argparse
 import math
 import re
@@ -76,7 +73,8 @@ def compare(kind, tight, loose):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(
+        description="one bench under the configuration's options throughout (tight) and under the deck's schedule")
     parser.add_argument("kind", choices=sorted(CRITERIA))
     parser.add_argument("--tight", required=True, help="run folder under the configuration's options")
     parser.add_argument("--loose", required=True, help="run folder under the deck's schedule")
