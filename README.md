@@ -152,23 +152,37 @@ The tolerance study (`make tolerance-study`, model/tolerance.py) runs the mismat
 clocks, no mismatch drawn) and the wakeup bench at tt and ss_cold under the configuration's
 options throughout and under the decks' schedule, and compares them: each path's 1 - r^2 within
 3 %, fc within 1 Hz, READY within 10 ns, settle_mv within 0.5 mV; it fails where the two arms took
-the same time points. Run so far:
+the same time points. Runs with VIN shielded in the drawn path (mismatch deck in build/tol/CORNER,
+wakeup bench in build/tol/wakeup-CORNER; 1 - r^2 from measure.py states, time points from each
+run's log):
 
-| corner, deck | figure | configuration's options | schedule | met |
-|---|---|---|---|---|
-| tt, mismatch deck | radius_a, radius_b, fc_hz | not read: the run passed the bench's 30-minute limit (now 90) | 1.000357, 1.000030, 50 000 | open |
-| tt, mismatch deck | time points | - | 18 764 | - |
+| corner, deck | figure | configuration's options | schedule | difference | met |
+|---|---|---|---|---|---|
+| tt, mismatch deck | 1 - r^2, path A / path B | 6.342e-4 / 9.864e-4 | 6.269e-4 / 9.941e-4 | 1.1 % / 0.8 % | yes |
+| tt, mismatch deck | fc_hz | 50 000 | 50 000 | 0 | yes |
+| tt, mismatch deck | time points, ngspice time | 82 460, 1 960 s | 18 750 | 0.23 | - |
+| ss_cold, mismatch deck | 1 - r^2, path A / path B | 3.889e-4 / 5.353e-4 | 3.818e-4 / 5.393e-4 | 1.8 % / 0.7 % | yes |
+| ss_cold, mismatch deck | fc_hz | 50 000 | 50 000 | 0 | yes |
+| ss_cold, mismatch deck | time points, ngspice time | 86 048, 2 074 s | 18 491 | 0.21 | - |
+| tt, wakeup bench | READY, settle_mv | 29.98437 us, 0.00049 mV | 29.98437 us, 0.00049 mV | 0.04 ps, 2e-7 mV | yes |
+| tt, wakeup bench | time points (four runs) | 213 919 | 111 821 | 0.52 | - |
+| ss_cold, wakeup bench | READY, settle_mv | 29.98591 us, 0.01086 mV | 29.98594 us, 0.01088 mV | 0.03 ns, 2e-5 mV | yes |
+| ss_cold, wakeup bench | time points (four runs) | 222 243 | 113 774 | 0.51 | - |
 
-The ss_cold pair and the wakeup pairs have not run (signoff/pending, tolerance-study). So the
-defaults are not yet shown to read the same radii as the tight options; path A's growth is seen
-under the schedule only.
+So ngspice's defaults between the wake-ups read the same radii, fc and wake-up as the
+configuration's options throughout, at a quarter of the time points over the 64-clock records
+and half over the wakeup bench. Before VIN
+was shielded the same comparison missed path B's 1 - r^2, whose loss and the drift from VIN's
+coupling nearly cancelled (doc/notes/vin-coupling-drawn-path.md). The defaults do not always
+converge, though: three of the sign-off's runs at tt stop with "timestep too small"
+(doc/notes/whole-timestep-too-small.md), and the next looser set that has not stopped (reltol
+1e-4 with trtol 7) costs three times the time points.
 
 CI (`bash .ci/run`) runs every whole-circuit bench above in one `signoff run`, after `make seq
 layout` and `make test`, then signoff/vp_path.toml. On a clean clone with an empty HOME and 8
-cores, the whole of it took 3 904 s (65 minutes), of which signoff/veepath.toml about 58 minutes
-and signoff/vp_path.toml about 6; that run failed only its faults check (doc/notes/fault-on-drawn-path.md),
-since mended. On a machine of 2 cores the same runs would take about four times as long, past CI's
-120 minutes.
+cores, the whole of it took 3 758 s (63 minutes) before VIN was shielded; the spec check of
+signoff/veepath.toml took 3 609 s in the working tree after. On a machine of 2 cores the same runs
+would take about four times as long, past CI's 120 minutes.
 
 ## Layout of the repository
 
