@@ -180,8 +180,8 @@ converge, though: three of the sign-off's runs at tt stop with "timestep too sma
 
 CI (`bash .ci/run`) runs every whole-circuit bench above in one `signoff run`, after `make seq
 layout` and `make test`, then signoff/vp_path.toml. On a clean clone with an empty HOME and 8
-cores, the whole of it took 3 758 s (63 minutes) before VIN was shielded; the spec check of
-signoff/veepath.toml took 3 609 s in the working tree after. On a machine of 2 cores the same runs
+cores, the whole of it took 4 062 s (68 minutes) with VIN shielded, of which the spec check of
+signoff/veepath.toml 3 476 s (3 609 s in the working tree), and 3 758 s before. On a machine of 2 cores the same runs
 would take about four times as long, past CI's 120 minutes.
 
 ## Layout of the repository
