@@ -29,6 +29,12 @@ RIN VINS VIN 10k
 VREF VREFS 0 0.3
 RREF VREFS VREF 10k
 
+* BREAKPOINTS
+* Corners 3 and 7 ns into each CLK edge, so that ngspice steps finely while the logic switches:
+* a 4 ns step across the divider's fall threw Q to -18 V and the run died (under the defaults).
+VBRK BRK 0 PULSE(0 {vdd} {2.5u+3n} 4n 4n {tclk/2-4n} {tclk})
+RBRK BRK 0 1meg
+
 XDUT VDDA VDDD 0 CLK PD VIN VREF VOUT READY CKS PDI HOLD veepath_core
 XSQ VDDD 0 CKS PDI HOLD READY vp_seq_cosim
 

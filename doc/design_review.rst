@@ -197,14 +197,18 @@ block runs. "Not run yet" means exactly that.
        bench, 207 clocks: about 220 time points a clock after 40 us, 1 094 to 1 140 s of ngspice
        time a run with six side by side (doc/notes/divider-large-step.md); CPU and iterations in
        the README's cost table. The co-simulated READY is within 0.7 ns of the transistor
-       sequencer's at three corners (hold decks to 45 us)
+       sequencer's at three corners (hold decks to 45 us). Three tt runs still died under the
+       defaults, a 4 ns step across the divider's falling edge throwing Q to -18 V; breakpoints 3
+       and 7 ns into every CLK edge (VBRK in each whole-circuit deck) run them through
+       (doc/notes/whole-timestep-too-small.md)
    * - V11
      - the noise row is missed (57.9, 50.0, 65.5 uV)
      - serious
      - open: the estimate now follows each sampling event (V18) and still reads 57.9, 48.5 and
        66.1 uV; a sizing study (larger Cc, Rz near 1/gm6, a short hold switch with a series
-       rhigh, a 6 pF VREFQ filter) reads 37.0, 30.9 and 43.8 uV but grows at ss_cold and is not
-       in the circuit (doc/notes/noise-sizing.md)
+       rhigh, a 6 pF VREFQ filter) reads 37.1, 31.0 and 43.9 uV with that rhigh at 26u, which
+       cures the growth it first had at ss_cold (loss 2.6e-4 a step there, 2.9e-3 at ff_hot),
+       but is not in the circuit or the drawn path yet (doc/notes/noise-sizing.md)
      - model bench by hand, block part, schematic; signoff/pending (noise)
    * - V12
      - the per-path fit does not settle near fs/4, and each impulse sample took two transients

@@ -63,26 +63,26 @@ vp_path with its layout) and every other block on its schematic (transistor netl
 areas and estimated wire loads), unless a row says "schematic" or "model". The sequencer is
 co-simulated from its synthesised netlist in every whole-circuit bench but powerdown ("Simulation
 time"). Each row names its run: "sign-off" is `signoff run signoff/veepath.toml` on this
-circuit in the working tree (3 609 s; figures in build/signoff/veepath/report.json), which
+circuit in the working tree (3 593 s; figures in build/signoff/veepath/report.json), which
 `bash .ci/run` repeats; "CI" is the same from an earlier CI run whose bench this circuit did not
 change; "block" is `signoff sim signoff/veepath.toml BENCH` at each corner; "by hand" a bench of
 benches/whole.toml.
 
 | row or figure | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| centre frequency, impulse | 49 750 - 50 250 Hz | - | 50 000 | 50 000 | sign-off (impulse; no coupling resolved, see pending impulse-fc; the tt run stops, see below) |
-| pole radius, worse path | 0.99 - 1 (stretch 0.998) | - | 0.999726 | 0.996765 | sign-off (impulse) |
-| radius of path A, path B | 0.99 - 1 | 0.99969, 0.99950 (64 clocks) | 0.999809, 0.999726 | 0.997399, 0.996765 | sign-off (impulse); tt from the tolerance study's mismatch deck |
-| path gain g_A, g_B | - | 0.9912, 0.9911 (64 clocks) | 0.9922, 0.9930 | 1.0016, 1.0051 | sign-off (impulse); tt as above |
-| peak gain at fs/4, path A, path B | >= 30 dB | 63.98, 59.97 (64 clocks) | 68.28, 65.16 | 45.70, 43.84 | sign-off (impulse); tt as above |
-| active supply current (VDDA; the co-simulated sequencer's clock is stopped after READY) | <= 20 uA (stretch 10) | 14.0 (87.5 - 787.5 us) | 6.82 | 31.62 | sign-off (impulse) |
-| radius of path A, path B over 64 clocks, 20 seeds | 0.99 - 1 | A 0.99946 - 0.99987, B 0.99924 - 0.99955 (18 seeds) | | | sign-off (mismatch; seeds 2 and 9 stop, see below) |
-| centre frequency over 64 clocks, 20 seeds | 49 750 - 50 250 Hz | 50 000 (18 seeds) | | | sign-off (mismatch) |
-| 50 kHz tone, gain over the tone's clocks 120 to 199 | >= 30 dB | 37.25 | | | sign-off (tone) |
-| fs/4 line of the P/N offsets, VIN at VREF (clocks 0 to 15) | <= 2 mV (architecture) | 0.45 mV | | | sign-off (tone) |
-| 45 kHz tone: gain, and the 55 kHz image against it (own row) | -, <= -30 dBc | 10.43 dB, -27.74 dBc | | | sign-off (tone45) |
+| centre frequency, impulse | 49 750 - 50 250 Hz | 50 000 | 50 000 | 50 000 | sign-off (impulse; no coupling resolved, see pending impulse-fc) |
+| pole radius, worse path | 0.99 - 1 (stretch 0.998) | 0.999495 | 0.999728 | 0.996769 | sign-off (impulse) |
+| radius of path A, path B | 0.99 - 1 | 0.999690, 0.999495 | 0.999807, 0.999728 | 0.997401, 0.996769 | sign-off (impulse) |
+| path gain g_A, g_B | - | 0.9913, 0.9916 | 0.9922, 0.9930 | 1.0014, 1.0050 | sign-off (impulse) |
+| peak gain at fs/4, path A, path B | >= 30 dB | 64.06, 59.85 | 68.20, 65.23 | 45.71, 43.85 | sign-off (impulse) |
+| active supply current (VDDA; the co-simulated sequencer's clock is stopped after READY) | <= 20 uA (stretch 10) | 14.0 | 6.82 | 31.61 | sign-off (impulse) |
+| radius of path A, path B over 64 clocks, 20 seeds | 0.99 - 1 | A 0.99946 - 0.99987, B 0.99925 - 0.99961 | | | sign-off (mismatch) |
+| centre frequency over 64 clocks, 20 seeds | 49 750 - 50 250 Hz | 50 000 | | | sign-off (mismatch) |
+| 50 kHz tone, gain over the tone's clocks 120 to 199 | >= 30 dB | 37.27 | | | sign-off (tone) |
+| fs/4 line of the P/N offsets, VIN at VREF (clocks 0 to 15) | <= 2 mV (architecture) | 0.46 mV | | | sign-off (tone) |
+| 45 kHz tone: gain, and the 55 kHz image against it (own row) | -, <= -30 dBc | 10.42 dB, -27.94 dBc | | | sign-off (tone45) |
 | READY after release, worst of four release phases after a burst | <= 40 us | 29.98 | 29.99 | 29.98 | sign-off (wakeup) |
-| OTA outputs at READY against reset, worst of four phases | <= 5 mV | 0.0005 | 0.0109 | 0.0014 | sign-off (wakeup) |
+| OTA outputs at READY against reset, worst of four phases | <= 5 mV | 0.0005 | 0.0107 | 0.0014 | sign-off (wakeup) |
 | VOUT residue of the burst over 8 clocks after READY, worst phase (own figure) | - | 1.17 mV | 0.94 mV | 0.50 mV | sign-off (wakeup) |
 | drawn path: gain g_p, one 0.2 V step (own row) | 0.98 - 1.02 | 0.9919 | 0.9928 | 0.9886 | extracted, path_step (`signoff run signoff/vp_path.toml`) |
 | drawn path: loss mu_p a step over four clocks (own row; stretch 0.004) | <= 0.0199 | 0.00059 | 0.00038 | 0.00422 | the same |
@@ -105,10 +105,10 @@ benches/whole.toml.
 | PD receiver: hysteresis, PDI 10-90 % rise with its 1 pF | - | 311 mV, 6.3 ns | 361 mV, 7.1 ns | 291 mV, 5.9 ns | block (pdrx) |
 
 Path A's state grew at tt and ss_cold while the RN line ran beside VIN in the drawn path; with VIN
-shielded both paths decay (doc/notes/vin-coupling-drawn-path.md). Since then three whole-circuit
-runs at tt stop with "timestep too small" under ngspice's defaults (the impulse run at 787.5 us,
-mismatch seeds 2 and 9), so their rows stand in signoff/pending
-(doc/notes/whole-timestep-too-small.md).
+shielded both paths decay (doc/notes/vin-coupling-drawn-path.md). Three whole-circuit runs at tt
+then stopped with "timestep too small" under ngspice's defaults, where a 4 ns step across the
+divider's edge threw Q to -18 V; the decks now put breakpoints 3 and 7 ns into every CLK edge, and
+every run goes through (doc/notes/whole-timestep-too-small.md).
 
 ## Simulation time
 
@@ -132,6 +132,10 @@ every Newton iteration. Three things make it affordable.
   keeps trtol at 7 with the XSPICE devices present (doc/notes/cosim-xtrtol.md), and each deck
   echoes the options it set. A 250 ns largest step lost divider toggles
   (doc/notes/divider-large-step.md).
+- A source on a node of its own (VBRK) puts breakpoints 3 and 7 ns into every CLK edge, so that
+  ngspice restarts its step just before the logic switches. Without them a 4 ns step across the divider's
+  falling edge threw Q to -18 V, and three runs at tt died there
+  (doc/notes/whole-timestep-too-small.md).
 
 Cost of each whole-circuit bench, from each run's log: ngspice's "Total analysis time", which
 here is the run's wall time (it agrees with the run's own clock), so it grows with the load named
@@ -147,6 +151,9 @@ in each row; this build's `rusage cputime` prints nothing. Time points and itera
 | tone and tone45, tt (3 to 15 runs on 8 cores) | 1 122.5 us | 2 | 222 / about 600 | 1 003 | 1 679 / 1 685 s | 1.5 |
 | impulse, ss_cold / ff_hot, `signoff run` with VIN shielded (about 17 runs on 8 cores; the tt run stopped) | 1 072.5 us | 2 | 220 | 982 | 1 379 / 1 354 s | 1.3 |
 | tone and tone45, tt, the same `signoff run` | 1 122.5 us | 2 | 218 | 958 | 1 506 / 1 171 s | 1.0 - 1.3 |
+| impulse, tt / ss_cold / ff_hot, `signoff run` with the VBRK breakpoints (about 17 runs on 8 cores, three block runs beside them) | 1 072.5 us | 3 | 235 - 242 | 917 - 966 | 1 124 / 1 163 / 1 104 s | 1.0 - 1.1 |
+| mismatch, tt, a seed, the same `signoff run` | 357.5 us | 20 | 238 | 953 | 401 - 738 s | 1.1 - 2.1 |
+| tone and tone45, tt, the same `signoff run` | 1 122.5 us | 2 | 237 | 928 - 930 | 1 441 / 1 223 s | 1.1 - 1.3 |
 
 The tolerance study (`make tolerance-study`, model/tolerance.py) runs the mismatch deck (64
 clocks, no mismatch drawn) and the wakeup bench at tt and ss_cold under the configuration's
@@ -173,10 +180,8 @@ So ngspice's defaults between the wake-ups read the same radii, fc and wake-up a
 configuration's options throughout, at a quarter of the time points over the 64-clock records
 and half over the wakeup bench. Before VIN
 was shielded the same comparison missed path B's 1 - r^2, whose loss and the drift from VIN's
-coupling nearly cancelled (doc/notes/vin-coupling-drawn-path.md). The defaults do not always
-converge, though: three of the sign-off's runs at tt stop with "timestep too small"
-(doc/notes/whole-timestep-too-small.md), and the next looser set that has not stopped (reltol
-1e-4 with trtol 7) costs three times the time points.
+coupling nearly cancelled (doc/notes/vin-coupling-drawn-path.md). These runs predate the VBRK
+breakpoints, and the study has not been run again with them.
 
 CI (`bash .ci/run`) runs every whole-circuit bench above in one `signoff run`, after `make seq
 layout` and `make test`, then signoff/vp_path.toml. On a clean clone with an empty HOME and 8

@@ -71,7 +71,7 @@ on (78 pA and 931 pA for 0.15/2.5).
 | vp_ota XCC | 17u x 17u, 0.45 pF | 27u x 27u, about 1.1 pF |
 | vp_ota Rz | 4 x rhigh 0.5u x 15u, 180 kOhm at tt | 4 x rhigh 0.5u x 4u, 53 kOhm at tt |
 | vp_sw XMCP, XMCN | 0.15/2.5 | 0.3/0.13 |
-| vp_sw XRCP, XRCN (new) | | rhigh 0.5u x 35u, 113 kOhm at tt, between the hold switch and VG |
+| vp_sw XRCP, XRCN (new) | | rhigh 0.5u x 26u, about 85 kOhm at tt, between the hold switch and VG (35u, 113 kOhm, in the runs above; see the last section) |
 | veepath XRQ, XDQ0 | rhigh 0.5u x 72u (233 kOhm), 36.5u x 36.5u (2 pF) | 0.5u x 24u (80 kOhm), 63u x 63u (6 pF) |
 
 The OTA takes 11 Ib: 3.96 uA at tt in the ota bench (3.24 before), so the four OTAs add about
@@ -115,9 +115,10 @@ VREFQ filter (54 uV), the series resistor (54 uV) and Rz (34 uV).
 - At ss_cold the schematic path now grows by 1.7e-4 a step (path_step, 0.4e-4 before), against the
   path_loss row's minimum of 0. The phase-1 restore overshoots after its slew: the state's residue
   at 2.45 us is -2.5e-4 (falling) and -6.2e-4 (rising) in the ota bench. Other Cc and resistor
-  lengths moved its sign but not its size (scratch deck ota_res, runs res_*).
+  lengths moved its sign but not its size (scratch deck ota_res, runs res_*). The section on the
+  growth at ss_cold, below, finds its cause and cures it with a 26u series resistor.
 - The ff_hot loss of the schematic path fell from 5.6e-3 to 2.9e-3 a step (path_step, under the
-  0.004 budget).
+  0.004 budget); the drawn path is not redrawn yet.
 
 ## The estimate per sampling event, schematic, block runs
 The sized circuit was run through the model bench's block part, which now takes phase 1 and
@@ -154,9 +155,74 @@ The loss at ff_hot is halved, under the 0.004 budget on the schematic path. At s
 path grows by 1.6e-4 a step, as path_step showed (Open, above), so the model's resonator has a
 radius above 1 there.
 
+## The growth at ss_cold: the phase-1 restore at SH's fall
+With the sizes above the schematic path grew at ss_cold (path_step mu_p -1.70e-4, the model bench's
+-1.56e-4). We found the cause with copies of the path_step deck at ss_cold that save the inner nodes
+(run folders build/ssgrow/diag_*, v_*, r*; schematic path, the deck of `signoff sim
+signoff/vp_path.toml path_step --corner ss_cold --schematic`, run in build/ssgrow/sized_step_ss_cold,
+with only its .control changed). Of the charges that a step can add, only the last below changed
+with the sizing:
+- The VREFQ filter changes nothing (v_oldvrefq reads the same mu as the sized path).
+- The differential VG when CI falls is the OTA's finite-gain error (52.7 uV at ss_cold, 48.2 with
+  the first cut), settled in both circuits, so the reset takes no residue.
+- The edge that ends the active clock (CH, RP or RN and CI fall within 2 ns) moves Ci's
+  differential voltage by -46 uV a step with the sized switch and by -128 uV with the first cut's.
+  The switches' injection is therefore smaller than before.
+- Ci's differential voltage also changes in phase 1, and the change follows the differential VG
+  left when SH falls at 2.49 us. The top plates are joined through SH in phase 1 and float after
+  it, so a VG residue at that edge stays in the charge that Cs gave each half. With Cs = 2 Ci a
+  residue r of VG_P - VG_N moves D by about 2r a step, odd in y: a gain when the restore has
+  overshot, a loss when it lags.
+
+With the 35u resistor the restore overshoots: VG_P - VG_N at 2.45 us stands 84 uV below its value at
+the end of the clock (+4.8 uV with the first cut). With the sized OTA, mu moves by about 3.6e-6 a
+step for each uV of this residue, and it crosses zero near -36 uV. The first cut's long switch in
+place of the sized one makes the restore lag by 170 uV (loss 7.4e-4), and a shorter resistor moves
+the residue the same way. We chose 26u (about 85 kOhm at tt), which leaves the restore 28 uV short
+of VG's final value at ss_cold.
+
+| run | change against the sized path | VG residue at 2.45 us, uV | mu_p at ss_cold |
+|---|---|---|---|
+| sized_step_ss_cold, diag_sized_ss_cold | none (resistor 35u) | -84 | -1.70e-4 |
+| diag_base_ss_cold | the first cut (HEAD) | +4.8 | -0.43e-4 |
+| v_oldsw | first cut's hold switch (0.15/2.5), no resistor | +170 | +7.43e-4 |
+| v_oldota | first cut's OTA | +1.1 | +1.13e-4 |
+| v_oldvrefq | first cut's VREFQ filter | -84 | -1.71e-4 |
+| r60, r46 | resistor 60u, 46u | -728, -260 | -2.49e-3, -7.78e-4 |
+| r28 | resistor 28u | +3.3 | +1.47e-4 |
+| r26 | resistor 26u (the size chosen) | +27.5 | +2.38e-4 |
+| r20 | resistor 20u | +100 | +5.14e-4 |
+
+The residue is the differential VG at 2.45 us after the active clock's rising edge, less its value at
+4.98 us, the same in every step after the input step.
+
+With the resistor at 26u (XRCP, XRCN and the copies in benches/ota.sp, ota_noise.sp and
+stability.sp) the schematic path and block runs give:
+
+| figure | tt | ss_cold | ff_hot | run (build/ssgrow/) |
+|---|---|---|---|---|
+| model bench mu, -0.2 / +0.2 V | 3.75e-4 / 3.79e-4 | 2.61e-4 / 2.61e-4 | 2.87e-3 / 2.89e-3 | r26_model_CORNER |
+| model bench g, -0.2 / +0.2 V | 0.99932 / 0.99932 | 0.99958 / 0.99956 | 0.99638 / 0.99635 | the same |
+| model pole radius | 0.99981 | 0.99987 | 0.99849 | the same |
+| ota_p1_uvrms, ota_reset_uvrms | 24.7, 26.2 | 20.6, 21.9 | 29.5, 30.7 | the same |
+| noise_uvrms (at most 50) | 37.1 | 31.0 | 43.9 | the same |
+| path_step mu_p | 3.69e-4 | 2.38e-4 | 2.92e-3 | r26_step_CORNER |
+| ota bench settle_err, falling slew (V/us) | 4.0e-6, 0.81 | 2.8e-4, 0.43 | 1.6e-7, 1.60 | r26_ota_CORNER |
+| PM in reset, in phase 1, deg | 70.4, 76.2 | 75.8, 77.2 | 59.4, 73.5 | r26_stability_CORNER |
+
+The reset phase margin does not see the resistor. Phase 1's margin rises by 3.5 to 3.7 deg, since
+the resistor's pole in the loop moves up.
+
+The noise estimate is 0.1 uV above the 35u figures at each corner, and the loss at ff_hot stays
+near 2.9e-3. Still open:
+- The margin at ss_cold is small: mu crosses zero between 28u and 35u (near 31u), so the drawn path
+  and its extraction (not redrawn yet) must show mu_p at ss_cold again, and so must the mismatch
+  seeds.
+- The falling slew at ss_cold in the ota bench is 0.43 V/us (0.45 with 35u), still under the first
+  budget's 0.5 V/us; the settling it stood for is kept.
+
 ## Status
 Not in the circuit yet. The project's netlists and the drawn path still hold the first cut, so
-every CI figure comes from it. Before these sizes go in, the ss_cold growth above must be cured,
-layout/vp_path.py must draw the larger Cc, the shorter Rz, the new series resistors and hold
-switches, and every row they touch must be rerun on the extracted path.
-
+every CI figure comes from it. Before these sizes go in, layout/vp_path.py must draw the larger
+Cc, the shorter Rz, the series resistors (26u) and the hold switches, and every row they touch
+must be rerun on the extracted path, the 20 seeds included.
