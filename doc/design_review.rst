@@ -33,7 +33,8 @@ block runs. "Not run yet" means exactly that.
      - the pair's common mode walks out of range in a few thousand clocks
      - serious
      - switched-capacitor common-mode loop per pair (vp_sw)
-     - tone bench (fs4_line_mv) not run yet; the 4 000-clock run not built yet
+     - tone bench (extracted paths, sign-off): fs/4 line 0.46 mV over clocks 0 to 15, over 2 mV
+       later in a burst; at 105 C hold leakage lowers the common mode; 4 000-clock run not built
    * - R4
      - a 220-clock record's fs/4 bin reads the gain low
      - serious

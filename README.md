@@ -35,8 +35,10 @@ is met and what is not is in the table below and in signoff/pending.
 ```
 
 Ports: VDDA, VDDD (sequencer only), VSS, CLK, PD (1 = sleep; must be high while the supplies ramp:
-there is no power-on reset inside), VIN and VREF (0.3 V), VOUT (0.3 V +- 0.2 V, valid in the second
-half of each clock), READY.
+there is no power-on reset inside), VIN and VREF (0.3 V), VOUT (0.3 V +- 0.2 V at 27 C, valid in the
+second half of each clock), READY. At 105 C the hold switches' gate leakage (0.9 nA at ff_hot, ota
+bench, schematic) pulls each path's common mode below 0.3 V, so a swing near 0.2 V below 0.3 V
+leaves VOUT's range there, and the in-band input must be smaller.
 
 ## Sign-off
 
@@ -79,8 +81,8 @@ benches/whole.toml.
 | radius of path A, path B over 64 clocks, 20 seeds | 0.99 - 1 | A 0.99946 - 0.99987, B 0.99925 - 0.99961 | | | sign-off (mismatch) |
 | centre frequency over 64 clocks, 20 seeds | 49 750 - 50 250 Hz | 50 000 | | | sign-off (mismatch) |
 | 50 kHz tone, gain over the tone's clocks 120 to 199 | >= 30 dB | 37.27 | | | sign-off (tone) |
-| fs/4 line of the P/N offsets, VIN at VREF (clocks 0 to 15) | <= 2 mV (architecture) | 0.46 mV | | | sign-off (tone) |
-| 45 kHz tone: gain, and the 55 kHz image against it (own row) | -, <= -30 dBc | 10.42 dB, -27.94 dBc | | | sign-off (tone45) |
+| fs/4 line of the P/N offsets, VIN at VREF (clocks 0 to 15; the line grows through a burst and is over the 2 mV row later in it) | <= 2 mV (architecture) | 0.46 mV | | | sign-off (tone) |
+| 45 kHz tone: gain, and the 55 kHz line against it (own row) | -, <= -30 dBc | 10.42 dB, -27.94 dBc: the fs/4 line of the offsets, which grows through the run, leaks into this DFT line; it is not the image of path mismatch | | | sign-off (tone45) |
 | READY after release, worst of four release phases after a burst | <= 40 us | 29.98 | 29.99 | 29.98 | sign-off (wakeup) |
 | OTA outputs at READY against reset, worst of four phases | <= 5 mV | 0.0005 | 0.0107 | 0.0014 | sign-off (wakeup) |
 | VOUT residue of the burst over 8 clocks after READY, worst phase (own figure) | - | 1.17 mV | 0.94 mV | 0.50 mV | sign-off (wakeup) |

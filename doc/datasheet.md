@@ -32,7 +32,7 @@ from 64-clock records; signoff/pending lists it with every other open item.
 | PD | input | CMOS, VDDA | 1 = power-down; Schmitt receiver (about 0.3 V hysteresis) |
 | VIN | input | 0.3 V common mode | signal input, sampled on 2 pF per half-path |
 | VREF | input | 0.3 V | reference; drives the sampling top plates and, through an internal 200 kOhm and 2 pF filter, the OTA inputs |
-| VOUT | output | 0.3 V +- 0.2 V | resonator output, valid in the second half of each CLK period |
+| VOUT | output | 0.3 V +- 0.2 V at 27 C; lower at 105 C (below) | resonator output, valid in the second half of each CLK period |
 | READY | output | CMOS, VDDD | 1 = paths released, VOUT valid |
 
 ## Timing
@@ -61,6 +61,10 @@ from 64-clock records; signoff/pending lists it with every other open item.
 
 The three corners judged are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow resistors and
 capacitors) and ff_hot (ff, 1.32 V, 105 C, fast resistors and capacitors).
+
+At 105 C the hold switches' gate leakage (0.9 nA at ff_hot, ota bench, schematic) pulls each path's
+common mode below 0.3 V, so a swing near 0.2 V below 0.3 V leaves VOUT's range there, and the
+in-band input must be smaller.
 
 ## Results
 
